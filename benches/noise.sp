@@ -1,0 +1,24 @@
+* noise: input-referred noise at 1 uA, 1 kHz to 1 MHz
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../netlist/danmir.spice
+.include ../build/leaves.spice
+.include fixture.spice
+
+.param vdd=3.3 ipd=1u
+Ipd 0 pd dc {ipd} ac 1
+Xdut vdd 0 in out iref danmir
+
+* .noise takes a voltage output, so the output current is read as a voltage
+* across a noiseless 1 ohm transresistance
+Hsense sense 0 Vout 1
+
+.control
+set num_threads=1
+noise v(sense) Ipd dec 20 1k 1meg
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+print in_rms_na
+.endc
+.end
