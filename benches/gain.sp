@@ -13,7 +13,7 @@ Xdut vdd 0 in out iref danmir
 .control
 set num_threads=1
 op
-let ai = i(vout) / 1u
+let ai = i(vout) / @ipd[dc]
 let ai_pin = i(vout) / i(vpin)
 let vin = v(in)
 print ai ai_pin vin
