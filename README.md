@@ -40,19 +40,19 @@ loads, nothing drawn or extracted yet. The corner columns come from
 -40 C, ss_hot 3.0 V 105 C, ff 3.6 V 105 C, ff_cold 3.6 V -40 C). The tt column
 comes from `make` (`signoff sim` of each bench at tt).
 
-| Row | Limit | tt | Worst over the corners |
-|---|---|---|---|
-| gain `ai` at 1 uA, mean +-3 sigma of 30 samples | 92 to 108 | 96.2 to 104.1 | 105.1 (ff_cold) |
-| bandwidth | >= 700 kHz | 1306 kHz | 1116 kHz (ss_hot) |
-| THD, 1 uA + 0.8 uA peak at 10 kHz | <= -40 dB | -48.6 dB | -47.2 dB (ss) |
-| input noise, 1 kHz to 1 MHz | <= 2.5 nA rms | 0.48 nA | 0.51 nA (ff) |
-| phase margin, 20 nA to 2 uA | >= 45 deg | 71.9 deg | 69.8 deg (ff_cold, 2 uA) |
-| settling after 0.1 to 1 uA | <= 3 us | 0.69 us | 0.82 us (ss_hot) |
-| start-up from zero input | <= 10 us | 1.39 us | 1.47 us (ss_hot) |
-| quiescent current | <= 12 uA (tt only) | 2.06 uA | |
-| `ai_pin` from power-up, 20 nA to 2 uA (function) | 92 to 108 | 100.1 to 101.2 | 102.6 (ss, 200 nA) |
-| V(y) - V(in) at 1 uA (regulation, own row) | within 10 mV | 4.4 mV | 7.6 mV (ff) |
-| model against transistors | <= 0.3 dB | pending | pending |
+| Row | Limit | tt | Worst over the corners | View | Bench |
+|---|---|---|---|---|---|
+| gain `ai` at 1 uA, mean +-3 sigma of 30 samples | 92 to 108 | 96.2 to 104.1 | 96.0 to 105.1 (ff_cold) | schematic | `gain` |
+| bandwidth | >= 700 kHz | 1306 kHz | 1116 kHz (ss_hot) | schematic | `ac` |
+| THD, 1 uA + 0.8 uA peak at 10 kHz | <= -40 dB | -48.6 dB | -47.2 dB (ss) | schematic | `thd` |
+| input noise, 1 kHz to 1 MHz | <= 2.5 nA rms | 0.48 nA | 0.51 nA (ff) | schematic | `noise` |
+| phase margin, 20 nA to 2 uA | >= 45 deg | 71.9 deg (2 uA) | 69.8 deg (ff_cold, 2 uA) | schematic | `loop` |
+| settling after 0.1 to 1 uA | <= 3 us | 0.69 us | 0.82 us (ss_hot) | schematic | `step` |
+| start-up from zero input | <= 10 us | 1.39 us | 1.47 us (ss_hot) | schematic | `startup` |
+| quiescent current | <= 12 uA, tt only | 2.06 uA | | schematic | `startup` |
+| `ai_pin` from power-up, 20 nA to 2 uA | 92 to 108 | 100.1 to 101.2 | 102.6 (ss, 200 nA) | schematic | `transfer` |
+| V(y) - V(in) at 1 uA (own row) | within 10 mV | 4.4 mV | 7.6 mV (ff) | schematic | `gain` |
+| model against transistors | <= 0.3 dB | pending | pending | | `model` |
 
 At tt the single run gives `ai` = 100.09 and `ai_pin` = 100.75 at 1 uA
 (`gain`). The photodiode-referred gain at 20 nA is 76.9 at tt (`transfer`),
