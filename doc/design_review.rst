@@ -40,7 +40,7 @@ loads); nothing is drawn or extracted yet.
        function rows over 20 nA to 2 uA. The 20 nA photodiode-referred gain
        is reported as it is.
      - ``gain`` prints both (tt: 100.09 and 100.75), ``transfer`` prints
-       both at every level (tt at 20 nA: 76.9 and 100.3).
+       both at every level (tt at 20 nA: 76.9 and 100.1).
    * - 3
      - A dead or wrong output could pass the settling row. A flat output
        never leaves its band, and a clean settle to 70 % of the right value
