@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure we met on the way to the first cut, with its cause and fix.
-Figures are from the schematic (xschem leaves with estimated wire loads).
+Every figure here is from the schematic (leaves with estimated wire loads).
+Where no bench is named, it comes from a scratch operating-point or .ac deck
+around the same netlists, run once outside CI and not kept.
 
 Imin 25 times too large
 -----------------------
@@ -17,7 +19,7 @@ NB1 was 2u/4u (W/L 0.5), so the ratio was 1/10.
 
 Fix: the cascoded diode NB1/NB2 and the vcp branch NB3/NB4 are 12u/2u (W/L 6)
 and NB5 is 0.3u/10u, a ratio of 1/200. Imin is 3.5 nA at ss and -40 C, and
-V(y) follows V(in) within 8 mV at 20 nA.
+V(y) follows V(in) within 8 mV at 20 nA there (scratch operating point).
 
 Photodiode current of the wrong sign
 ------------------------------------
@@ -37,16 +39,18 @@ cf-sweep pulled to the lowest wN
 --------------------------------
 
 With epsilon taken against 10 Iin, the tt sweep picked wN = 0, where N3 runs
-at half the density of N1 and V(y) sits 36 mV under V(in) at 1 uA.
+at half the density of N1 and V(y) sits 36 mV under V(in) at 1 uA (the
+``gain`` deck with one N5 unit, at tt).
 
 Cause: the series N1 against single N2 units leaves a construction error
-of +0.1 % to +0.7 % at tt, also when VDS of N2 equals VDS of N1. That offset
+of +0.1 % to +0.7 % at tt (the forced reference of ``make cf-sweep
+CORNER=tt``), also when VDS of N2 equals VDS of N1. That offset
 enters CF at every wN, and 2 IB / Iin grows with wN, so CF kept falling
 towards the low end.
 
 Fix: ``scripts/cf_sweep.py`` also simulates N1 and N2 of the same netlist
 with the cascode node held at V(in), and epsilon is taken against that
-ratio. The tt sweep now picks wN = 0.75, which rounds to two N5 units
+ratio. The tt sweep (``records/cf-sweep-tt.txt``) now picks wN = 0.75, which rounds to two N5 units
 (wN = 1). The ``regulation`` row holds V(y) - V(in) within 10 mV at 1 uA.
 
 A plain loop break gives the wrong margin
@@ -69,7 +73,8 @@ These miss no row yet, but they take margin and are carried into the work on
 corners and mismatch.
 
 * The series N1 against single N2 units gives +2.6 % at ss, -40 C and
-  200 nA (``ai_pin`` 102.6), against about +0.7 % at tt. In weak inversion
+  200 nA (``ai_pin`` 102.57 from ``transfer`` at ss, in
+  ``records/transfer-ss.txt``), against +0.7 % at tt and 1 uA. In weak inversion
   the bottom device of the N1 stack runs at a VDS of a few tens of mV, where
   DIBL raises its threshold, and the exponential makes a fraction of a mV
   show as percent.
