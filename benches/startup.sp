@@ -20,6 +20,13 @@ tran 10n 92u 0 20n
 meas tran idd avg i(vdd) from=50u to=60u
 let iq_ua = -idd * 1e6
 print iq_ua
+
+* The load holds out at 1.0 V while vdd is still below it, so current flows
+* back into out through the drain junctions of P4.
+let iback = -i(vout)
+meas tran iback_peak max iback from=0 to=1u
+let out_backflow_ua = iback_peak * 1e6
+print out_backflow_ua
 let iout = i(vout)
 wrdata startup.txt iout
 .endc

@@ -49,7 +49,7 @@ DEVICES = {
         Group("P4", PMOS, "20u", "2u", array("P4", 10, "out", "vcp", "p2d", "vdd"),
               "cascode of P2, same unit"),
         Group("Pdummy", PMOS, "20u", "2u", [("Pdummy", "vdd", "vdd", "vdd", "vdd")],
-              "completes the 3 x 4 array\naround P1"),
+              "one of the end dummies\nof the P2 row around P1"),
     ],
     "ibias": [
         Group("PA, PB, PC, PD", PMOS, "4u", "2u", [
@@ -73,6 +73,14 @@ DEVICES = {
         Group("NB5", NMOS, "0.3u", "10u", [("NB5", "imin", "nb", "vss", "vss")],
               "W/L 1/200 of NB1: Imin about 3.5 nA\nkeeps the loop alive at zero input"),
     ],
+}
+
+# Wire loads of the inner nodes of the undrawn cells, (name, node, return, value).
+# The nets between cells carry theirs in netlist/danmir_core.spice. The PMOS
+# nodes run over the NWell, so their return is vdd.
+WIRE_LOADS = {
+    "ibias": [("Cw_pad", "pad", "vdd", "2f"), ("Cw_pcd", "pcd", "vdd", "2f")],
+    "bias": [("Cw_nb", "nb", "vss", "3f"), ("Cw_nc", "nc", "vss", "2f")],
 }
 
 # ports in the order of the .subckt line
@@ -169,6 +177,9 @@ class Sheet:
             f"C {{{group.symbol}}} {x} {y} 0 0 {{name={name}\nl={group.l}\nw={group.w}\n"
             f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
 
+    def capacitor(self, name, value, x, y):
+        self.instances.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n}}")
+
     def render(self):
         header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         wires = [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for (x1, y1), (x2, y2), net in self.segments]
@@ -214,6 +225,21 @@ def block_caption(block, units):
             if units[name][0] not in groups:
                 groups.append(units[name][0])
     return "\n".join(f"{group.label}: {group.reason}" for group in groups)
+
+
+def draw_wire_loads(sheet, cell, y):
+    loads = WIRE_LOADS.get(cell, [])
+    if not loads:
+        return
+    sheet.text("wire load estimates of the inner nodes", 0, y, CAPTION_SIZE)
+    y += 30 + STUB + 30 + CAPTION_LINE
+    for index, (name, node, ground, value) in enumerate(loads):
+        x = UNIT_OFFSET + index * PITCH
+        sheet.capacitor(name, value, x, y)
+        sheet.wire(x, y - 30, x, y - 30 - STUB, node)
+        sheet.label(x, y - 30 - STUB, node, True)
+        sheet.wire(x, y + 30, x, y + 30 + STUB, ground)
+        sheet.label(x, y + 30 + STUB, ground, True)
 
 
 def draw_cell(cell):
@@ -264,6 +290,8 @@ def draw_cell(cell):
             if below is not None and pin_nets(group, unit)[2] != pin_nets(*units[below])[0]:
                 raise SystemExit(f"{cell}: {unit[0]} and {below} are stacked but share no net")
             draw_unit(sheet, group, unit, x, y, above, below)
+
+    draw_wire_loads(sheet, cell, band_y + 30 + STUB)
 
     sheet.texts.insert(0, f"T {{{NOTE}}} {PORT_X - 60} {top - 60} 0 0 0.4 0.4 {{}}")
     return sheet.render()

@@ -6,15 +6,11 @@ Xpmirror x out vcp vdd pmirror
 Xibias sense reg vcp vdd ibias
 Xbias iref vcp sense vdd vss bias
 
-* wire loads of drccm, dropped once it is drawn
-Cw_in in vss 20f
-Cw_x x vss 15f
-Cw_reg reg vss 5f
-Cw_g4 g4 vss 5f
+* Wire loads of the nets that reach the undrawn ibias and bias. drccm and
+* pmirror bring their own wiring from extraction, and the inner nodes of ibias
+* and bias carry theirs in the leaf schematics.
 Cw_sense sense vss 10f
-
-* wire loads of pmirror, dropped once it is drawn
-Cw_xp x vss 15f
-Cw_out out vss 20f
+Cw_reg reg vss 5f
 Cw_vcp vcp vss 20f
+Cw_iref iref vss 5f
 .ends
