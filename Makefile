@@ -5,11 +5,15 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := drccm pmirror
 CELLS := drccm pmirror ibias bias
 BENCHES := gain transfer ac thd noise loop step startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
+SHORT_BENCHES := gain ac loop step startup
 
-.PHONY: all netlists characterise test cf-sweep clean
+.PHONY: all netlists layout pictures characterise test cf-sweep crossings clean
 
 all: characterise
 
@@ -25,6 +29,23 @@ build/xschem/%.spice: cells/%.sch
 build/leaves.spice: $(CELLS:%=build/xschem/%.spice)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
 
+# drawn cells: one Magic script a cell, then the latch-up and wide-line rules
+layout: $(LAYOUTS:%=build/layout/%.gds)
+	$(PYTHON) layout/rules.py $^
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.log; exit 1; }
+	@if grep -Eq '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log; then \
+	  grep -E '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
+
+# pictures of the drawn cells for the documents
+pictures: $(LAYOUTS:%=build/layout/%.gds)
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
 # every bench once at one corner, through the sign-off tool's own runner
 characterise: netlists
 	@mkdir -p build/char
@@ -32,10 +53,23 @@ characterise: netlists
 	  signoff sim signoff/danmir.toml $$bench --corner $(CORNER) || exit 1; \
 	done 2>&1 | tee build/char/$(CORNER).txt
 
+# short benches at the crossings of the specification's ranges, recorded with
+# every run's exit code, failures included
+crossings: netlists layout
+	@{ echo "$$ make crossings"; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT_BENCHES); do \
+	    echo "$$ signoff sim corners/crossings.toml $$bench --corner $$corner"; \
+	    signoff sim corners/crossings.toml $$bench --corner $$corner; \
+	    echo "exit $$?"; \
+	  done; \
+	done; } 2>&1 | tee records/crossings.txt
+	@! grep -q '^exit [1-9]' records/crossings.txt
+
 cf-sweep: netlists
 	$(PYTHON) scripts/cf_sweep.py --corner $(CORNER)
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
