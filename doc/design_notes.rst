@@ -1,13 +1,18 @@
 Design notes
 ============
 
-Each failure we met on the way to the first cut, with its cause and fix.
-Every figure here is from the schematic (leaves with estimated wire loads).
-Where no bench is named, it comes from a scratch operating-point or .ac deck
-around the same netlists, run once outside CI and not kept.
+Each failure we met on the way, with its cause and fix. The first part is
+the first cut, and its figures are from the schematic (leaves with estimated
+wire loads). The second part is the drawn core, and names the view of each
+figure. Where no bench is named, a figure comes from a scratch
+operating-point or .ac deck around the same netlists, run once outside CI and
+not kept.
+
+First cut
+---------
 
 Imin 25 times too large
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ``bias`` sank about 85 nA of Imin instead of 5 nA. At 20 nA the
 regulator bias IB was then about five times the photodiode current, N3 ran
@@ -22,7 +27,7 @@ and NB5 is 0.3u/10u, a ratio of 1/200. Imin is 3.5 nA at ss and -40 C, and
 V(y) follows V(in) within 8 mV at 20 nA there (scratch operating point).
 
 Photodiode current of the wrong sign
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first operating-point deck drove ``Ipd`` from the pin to ground, so it
 pulled current out of ``in``. V(in) went to -0.6 V and the output carried
@@ -36,7 +41,7 @@ node. ``ai_pin`` is taken as ``i(Vout) / i(Vpin)`` with ``Vpin`` from ``pd``
 to ``in``, so both currents are positive in normal operation.
 
 cf-sweep pulled to the lowest wN
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With epsilon taken against 10 Iin, the tt sweep picked wN = 0, where N3 runs
 at half the density of N1 and V(y) sits 36 mV under V(in) at 1 uA (the
@@ -54,7 +59,7 @@ ratio. The tt sweep (``records/cf-sweep-tt.txt``) now picks wN = 0.75, which rou
 (wN = 1). The ``regulation`` row holds V(y) - V(in) within 10 mV at 1 uA.
 
 A plain loop break gives the wrong margin
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Breaking the loop between ``reg`` and ``g4`` with nothing on the open
 ``reg`` node gave a unity-gain frequency of 7.3 MHz and 58.5 degrees at tt
@@ -67,7 +72,7 @@ Fix: ``loop`` uses Tian's probe in the joint, which keeps both sides loaded.
 A break terminated in a second, identical core agrees within 0.5 degrees.
 
 Open observations
------------------
+~~~~~~~~~~~~~~~~~
 
 These miss no row yet, but they take margin and are carried into the work on
 corners and mismatch.
@@ -87,3 +92,80 @@ corners and mismatch.
   junction capacitances of the sg13_hv devices are computed from their
   widths when the netlist gives no areas (N2 unit: cjd 1.7 fF, cjs 2.0 fF).
   Both were checked once in a scratch deck.
+
+Drawn core
+----------
+
+The core is drawn by ``make layout`` (``layout/drccm.tcl`` and
+``layout/pmirror.tcl``) and signed off by ``signoff/drccm.toml`` and
+``signoff/pmirror.toml``. The figures of the whole circuit come from
+``signoff run signoff/danmir.toml`` with both cells extracted and ``ibias``
+and ``bias`` still schematic.
+
+Notches at the corners of the tie ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tie ring, on a one-device trial cell, failed M1.b (Metal1 space or
+notch) at its four corners.
+
+Cause: the Metal1 of the ring was drawn as four pieces, each inset by
+0.05 um at both ends, so every corner kept a 0.05 um notch.
+
+Fix: ``danmir::tie_ring`` draws the top and bottom bars over the full width
+and the sides between them, all with the same inset.
+
+Vias without end caps at the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both cells failed the via end-cap rules where a track drops to the tie ring:
+M2.c1 and M3.c1 at 14 places in ``drccm`` and M3.c1 at 10 places in
+``pmirror``.
+
+Cause: the Metal3 tracks, and in ``drccm`` the Metal2 bars of the N4 end
+dummies, stopped exactly at the centre of the via stack, so the via had
+metal on one side only.
+
+Fix: every wire runs 0.15 um past the centre of its via, and the drops of
+``pmirror`` paint a 0.5 um by 0.3 um Metal3 landing around the via.
+
+P+ too far from the well tie in the middle of pmirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``pmirror`` failed LU.a at the centre of the array, where the P+
+diffusion lay more than 20 um from the NWell tie ring.
+
+Cause: the two rows of 20 um tall units are over 40 um high, so their middle
+can't lie within 20 um of a ring around them.
+
+Fix: an N+ tie strip runs between the rows and joins the ring on both sides.
+The row pitch grew from 22.0 um to 22.4 um to make room.
+
+Gain spread after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core extracted, the 30-sample sigma of ``ai`` at tt went from 1.32
+to 1.60, and mean + 3 sigma at ff_cold from 105.1 to 105.6.
+
+Cause: none in the layout. The extracted netlist lists the devices in another
+order, so the fixed seeds give each device other draws, and a sigma from 30
+samples has a spread of about 13 %. With 300 samples at tt
+(``signoff sim signoff/danmir.toml gain --corner tt --samples 300``) the
+schematic gives 1.46 and the extracted core 1.50, so the first 30-sample
+figure was a low draw.
+
+Fix: none needed. The row keeps its 30 samples, and mean + 3 sigma stays
+within 94.5 to 105.6 at every corner.
+
+Phase margin after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lowest phase margin of the regulation loop fell from 69.8 degrees on the
+schematic to 67.0 degrees on the extracted core (ff_cold, 2 uA, ``loop``).
+
+Cause: the loop's inner nodes carry more wiring than the schematic assumed.
+The extraction puts 43 fF on y (the spine from the N2 rows to the N4 row),
+which had no estimate on the schematic, and 16 fF on g4 (the track over the
+N4 gates) against an estimate of 5 fF.
+
+Fix: none needed, 22 degrees of margin remain.
+

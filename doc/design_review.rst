@@ -6,8 +6,10 @@ the specification and the plan. They worked concrete cases by hand from the
 kit's model files and ran no simulation. A second reading of the plan later
 added the case on the regulator ratio (row 9). The table keeps each finding,
 how serious it was, what we changed, and the test or run that now covers it.
-The runs named here are on the schematic (xschem leaves, estimated wire
-loads); nothing is drawn or extracted yet.
+Where a run names the extracted core, ``drccm`` and ``pmirror`` are
+simulated from their extracted layouts and ``ibias`` and ``bias`` from their
+schematics. Every other run is on the schematic (xschem leaves, estimated wire
+loads).
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +29,10 @@ loads); nothing is drawn or extracted yet.
        times its area, so the stage 1 sigma goes with sqrt(1/4 + 1/10).
        Units are 6u/3u (18 um2).
      - ``gain`` (30 mismatch samples at every corner) and ``ac`` (every
-       corner) in ``signoff run signoff/danmir.toml``. At tt the gain is
-       96.2 to 104.1 as mean -3 and +3 sigma, and the bandwidth is
-       1306 kHz with 1.66 pF on ``in``.
+       corner) in ``signoff run signoff/danmir.toml``, on the extracted
+       core. At tt the gain is 94.9 to 104.6 as mean -3 and +3 sigma, and
+       the bandwidth is 1302 kHz with 1.67 pF on ``in``. The worst corners
+       give 94.5 to 105.6 (ff_cold) and 1113 kHz (ss_hot).
    * - 2
      - The gain was referred to the pin current, so the 100 MOhm shunt of
        the photodiode fell out of it. At 20 nA the shunt takes 15 % to 40 %
@@ -70,7 +73,8 @@ loads); nothing is drawn or extracted yet.
        them, and only ``loop`` uses ``danmir_core``, with Tian's probe in
        the joint.
      - ``loop`` at 20 nA, 200 nA, 1 uA and 2 uA at every corner. The lowest
-       margin is 69.8 degrees (ff_cold, 2 uA). At tt and 20 nA and 1 uA the
+       margin is 67.0 degrees on the extracted core (ff_cold, 2 uA), 69.8
+       degrees on the schematic. At tt and 20 nA and 1 uA the
        probe agrees within 0.5 degrees with a separate break-and-terminate
        run (a replica core loading ``reg``), run once outside CI and not kept.
    * - 6
