@@ -41,6 +41,15 @@ proc danmir::via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Metal3 down to Metal1 through a via stack. The landings give each via its
+# end caps whichever way the wires leave.
+proc danmir::drop_to_metal1 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+}
+
 # horizontal and vertical wires of a given width
 proc danmir::hwire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]

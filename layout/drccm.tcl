@@ -36,13 +36,6 @@ set column_x 24.2       ;# 1.27 um of Activ space to column 5
 
 danmir::start drccm
 
-# metal3 down to the metal1 ring
-proc via_stack {x y} {
-    danmir::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    danmir::via via1 $x $y
-    danmir::via via2 $x $y
-}
-
 # A dummy has its gate tied to its source strip by a metal2 fill at the top
 # pad corner, and both strips joined across the gate.
 proc tie_dummy {unit} {
@@ -137,7 +130,7 @@ for {set row 0} {$row < 6} {incr row} {
     set y_y [expr {$yrow + $big_y}]
     set y_first ""
     danmir::hwire metal3 [expr {$ring_left - 0.15}] [expr {[dict get $cell(5,$row) s] + 0.15}] $y_vss 0.3
-    via_stack $ring_left $y_vss
+    danmir::drop_to_metal1 $ring_left $y_vss
     for {set column 0} {$column < 6} {incr column} {
         set unit $cell($column,$row)
         set kind [dict get $unit kind]
@@ -211,7 +204,7 @@ for {set index 0} {$index < 6} {incr index} {
     set y_vss [expr {$y + $small_lower}]
     danmir::hwire metal3 [expr {$s - 0.15}] [expr {$ring_right + 0.15}] $y_vss 0.3
     danmir::via via2 $s $y_vss
-    via_stack $ring_right $y_vss
+    danmir::drop_to_metal1 $ring_right $y_vss
 
     set y_drain [expr {$y + $small_upper}]
     switch -glob -- $name {

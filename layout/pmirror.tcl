@@ -1,15 +1,6 @@
 # pmirror: wide-swing PMOS cascode mirror, 1:10, two rows of sg13_hv_pmos 20u/2u
 source [file join [file dirname [info script]] common.tcl]
 
-# metal3 down to metal1 (via2, a metal2 landing, via1), tall enough in y for
-# the via end caps
-proc drop_to_metal1 {x y} {
-    danmir::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    danmir::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    danmir::via via1 $x $y
-    danmir::via via2 $x $y
-}
-
 danmir::start pmirror
 
 # unit size as in the schematic
@@ -85,8 +76,8 @@ set last  $column(11)
 # vdd, mirror row: sources of P1 and P2, every terminal of the dummies
 foreach y $mirror_vdd {
     danmir::hwire metal3 $drop_x1 $drop_x2 $y $track
-    drop_to_metal1 $drop_x1 $y
-    drop_to_metal1 $drop_x2 $y
+    danmir::drop_to_metal1 $drop_x1 $y
+    danmir::drop_to_metal1 $drop_x2 $y
     for {set i 0} {$i <= 12} {incr i} {
         danmir::via via2 [expr {$column($i) + $source_offset}] $y
     }
@@ -98,8 +89,8 @@ foreach y $mirror_vdd {
 # vdd, dummy gates of the mirror row from their bottom pads
 danmir::hwire metal3 $drop_x1 [expr {$column(0) + 0.9}] $mirror_bottom $track
 danmir::hwire metal3 [expr {$column(12) - 0.9}] $drop_x2 $mirror_bottom $track
-drop_to_metal1 $drop_x1 $mirror_bottom
-drop_to_metal1 $drop_x2 $mirror_bottom
+danmir::drop_to_metal1 $drop_x1 $mirror_bottom
+danmir::drop_to_metal1 $drop_x2 $mirror_bottom
 foreach i $dummies {
     danmir::via via2 $column($i) $mirror_bottom
 }
@@ -109,8 +100,8 @@ foreach i $dummies {
 foreach y [list $cascode_vdd $cascode_top] {
     danmir::hwire metal3 $drop_x1 [expr {$column(0) + $source_offset + 0.2}] $y $track
     danmir::hwire metal3 [expr {$column(12) + $drain_offset - 0.2}] $drop_x2 $y $track
-    drop_to_metal1 $drop_x1 $y
-    drop_to_metal1 $drop_x2 $y
+    danmir::drop_to_metal1 $drop_x1 $y
+    danmir::drop_to_metal1 $drop_x2 $y
 }
 foreach i $dummies {
     danmir::via via2 [expr {$column($i) + $drain_offset}] $cascode_vdd
