@@ -8,10 +8,11 @@
 Vdd vdd 0 {vdd}
 Xdut x out vcp vdd pmirror
 
-* stage 1 output: 10 uA sink with 50 MOhm of rppd across it, probe at the pin
+* stage 1 output: 10 uA sink with 50 MOhm across it, well under the output
+* resistance of the regulated N4 cascode, probe at the pin
 Vx x xs 0
 Ix xs 0 {ix}
-XRx xs 0 0 rppd w=0.5u l=97000u b=0
+Rx xs 0 50meg
 
 * cascode bias: vdd - 1.25 V through 300 kOhm, the output resistance of the
 * bias diode PB1 at 1 uA
