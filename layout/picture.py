@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+import rules
+
 PROGRAM = "layout/picture.py"
 LONG_SIDE = 800
 SHORT_SIDE_MIN = 200
@@ -34,20 +36,11 @@ def layer_properties():
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PictureError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PictureError(f"{path}: GDS does not read: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise PictureError(f"{path}: expected exactly one top cell, found {len(tops)}")
-    if tops[0].bbox().empty():
-        raise PictureError(f"{path}: cell {tops[0].name} is empty")
-    return tops[0].dbbox()
+        _, top = rules.load(path)
+    except rules.LayoutError as error:
+        raise PictureError(str(error)) from None
+    return top.dbbox()
 
 
 def size(box, scale):

@@ -133,5 +133,5 @@ def test_garbled_gds(tmp_path):
     path.write_bytes(bytes(range(7, 256)) * 8)
     result = run_picture(path, tmp_path / "out.png")
     assert result.returncode != 0
-    assert "does not read" in result.stderr
+    assert "not a GDS file" in result.stderr
     assert not (tmp_path / "out.png").exists()
