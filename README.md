@@ -34,10 +34,10 @@ capacitance, which is why the gain is split.
 
 While vdd ramps up from 0 V, a load returned to a live rail holds `out` above
 vdd. The drain junctions of P4 then conduct into the NWell, and current flows
-into `out` until vdd passes the output voltage. With the bench load (1.0 V
+into `out`. With the bench load (1.0 V
 through 2 kOhm) the peak is 156 uA at tt, 130 uA at ss, 174 uA at ss_hot,
-172 uA at ff_cold and 212 uA at ff (`out_backflow_ua` of `startup`, drawn
-core extracted). It stops once vdd has risen to within a junction drop of the
+172 uA at ff_cold and 212 uA at ff (`out_backflow_ua` of `signoff sim
+signoff/danmir.toml startup` at each corner, drawn core extracted). It stops once vdd has risen to within a junction drop of the
 output voltage. A system that powers the load before vdd must allow for it.
 
 ## Results
