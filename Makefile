@@ -38,8 +38,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	  || { tail -n 20 build/layout/$*.log; exit 1; }
-	@if grep -Eq '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log; then \
-	  grep -E '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log >&2; rm -f $@; exit 1; fi
+	@if grep -E '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log >&2; then \
+	  rm -f $@; exit 1; fi
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
 # pictures of the drawn cells for the documents

@@ -27,6 +27,7 @@ let iback = -i(vout)
 meas tran iback_peak max iback from=0 to=1u
 let out_backflow_ua = iback_peak * 1e6
 print out_backflow_ua
+
 let iout = i(vout)
 wrdata startup.txt iout
 .endc

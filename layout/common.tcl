@@ -1,8 +1,6 @@
 # Drawing procedures shared by the Danmir layout scripts (coordinates in um)
 
-namespace eval danmir {
-    variable devices {}
-}
+namespace eval danmir {}
 
 proc danmir::start {cell} {
     drc off
@@ -26,14 +24,12 @@ proc danmir::mos {kind name w l x y} {
     lassign [box values] x1 y1 x2 y2
     move to [format %.3f [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3f [expr {$y - ($y2 - $y1) / 2.0}]]
     select clear
-    set geometry [dict create \
+    return [dict create \
         x $x y $y w $w l $l \
         d [expr {$x - $l / 2.0 - 0.19}] s [expr {$x + $l / 2.0 + 0.19}] \
         half [expr {$w / 2.0 - 0.03}] \
         gate_top [expr {$y + $w / 2.0 + 0.22}] gate_bottom [expr {$y - $w / 2.0 - 0.22}] \
         pad [expr {$l / 2.0 - 0.11}]]
-    dict set danmir::devices $name $geometry
-    return $geometry
 }
 
 # vias as 0.2 um squares, which Magic writes as 0.19 um cuts
