@@ -12,8 +12,9 @@ BENCHES := gain transfer ac thd noise loop step startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
+LONG_THD_CORNERS := tt ss
 
-.PHONY: all netlists layout pictures characterise test cf-sweep crossings clean
+.PHONY: all netlists layout pictures characterise test cf-sweep crossings model long-thd datasheet clean
 
 all: characterise
 
@@ -65,6 +66,22 @@ crossings: netlists layout
 	  done; \
 	done; } 2>&1 | tee records/crossings.txt
 	@! grep -q '^exit [1-9]' records/crossings.txt
+
+# danmir_model fitted at one corner from the extracted core, beside its transistors
+model: netlists layout
+	signoff sim signoff/danmir.toml model --corner $(CORNER)
+
+# long model spectra, one record a corner, failed runs included
+long-thd: netlists layout
+	@status=0; for corner in $(LONG_THD_CORNERS); do \
+	  $(PYTHON) -m model.long_thd --corner $$corner > records/long-thd-$$corner.txt || status=1; \
+	  cat records/long-thd-$$corner.txt; \
+	done; exit $$status
+
+# the datasheet and the README's results table, from the last full sign-off
+# run of signoff/danmir.toml and the records
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md
 
 cf-sweep: netlists
 	$(PYTHON) scripts/cf_sweep.py --corner $(CORNER)
