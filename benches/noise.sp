@@ -16,7 +16,11 @@ Hsense sense 0 Vout 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 noise v(sense) Ipd dec 20 1k 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 print in_rms_na

@@ -169,3 +169,58 @@ N4 gates) against an estimate of 5 fF.
 
 Fix: none needed, 22 degrees of margin remain.
 
+
+Model
+-----
+
+``danmir_model`` is fitted at each corner by the ``model`` bench from the
+extracted core (``ibias`` and ``bias`` from their schematics). Its figures
+below come from ``signoff sim signoff/danmir.toml model --corner tt``.
+
+k2 fitted as zero
+~~~~~~~~~~~~~~~~~
+
+The first fit gave k2 = 8e-22 per ampere at tt, and the model's THD at 1 uA
+was -49.3 dB against -48.5 dB for the transistors.
+
+Cause: the least-squares basis held a column of ones beside a column of
+(i - Idc)^2, which is about 1e-13 A^2. numpy's ``lstsq`` cut the small
+singular value as rank deficiency and returned zero for k2.
+
+Fix: the basis is taken in units of the sine's peak squared and k2 is scaled
+back after the solve. k2 is now 16194 per ampere at tt. The tests recover a
+known k2 to 1e-6 from a record with a known residual.
+
+Model THD differs by 0.6 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With k2 fitted, the model gives -49.1 dB at tt against -48.5 dB for the
+transistors.
+
+Cause: the gain and pole tables alone already give 3.19e-3 of second
+harmonic against 3.33e-3 for the transistors. The difference between the two
+phasors is 0.22e-3 and lies 72 degrees away from the axis of a static
+(i - Idc)^2 term, so the least-squares k2 can take up only a third of it. The
+third harmonic, 1.35e-3 in the model against 1.55e-3, has no term of its
+own.
+
+Fix: none. The row that holds the model is its gain, and THD is printed
+beside the transistors for the record. A scratch ngspice run of the extracted
+core at tt with 100 nA plus an 80 nA peak at 10 kHz, not kept, gave -31.2 dB,
+against -31.8 dB for the model in ``records/long-thd-tt.txt``, so the
+current-dependent pole carries the distortion of the input node well away
+from the fitting point too.
+
+Model bandwidth 1.2 % low
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tables gave a model bandwidth of 1286 kHz at tt against 1302 kHz
+for the transistors.
+
+Cause: the AC runs were at 20 nA, 50 nA, 100 nA, 200 nA, 500 nA, 1 uA and
+2 uA. The pole rows near 1 uA were interpolated in log-log between 500 nA and
+1 uA, and the pole rises more slowly than that line near 1 uA, so the table
+sat low there.
+
+Fix: AC runs at 13 currents, about 1-2-3-5-7 per decade, which gives
+1296 kHz.

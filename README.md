@@ -49,23 +49,34 @@ their inner nodes and on the nets that reach them. Every figure below comes
 from `signoff run signoff/danmir.toml` (five corners: tt 3.3 V 27 C, ss 3.0 V
 -40 C, ss_hot 3.0 V 105 C, ff 3.6 V 105 C, ff_cold 3.6 V -40 C). signoff
 prints these rows as met "on the schematic", because `ibias` and `bias` have no
-layout.
+layout. The table is the one of the datasheet, `doc/datasheet.md`, which also
+holds the model's figures beside the transistors' at every corner and the
+main curves.
 
-| Row | Limit | tt | Worst over the corners | View | Bench |
-|---|---|---|---|---|---|
-| gain `ai` at 1 uA, mean +-3 sigma of 30 samples | 92 to 108 | 94.9 to 104.6 | 94.5 to 105.6 (ff_cold) | extracted core | `gain` |
-| bandwidth | >= 700 kHz | 1302 kHz | 1113 kHz (ss_hot) | extracted core | `ac` |
-| THD, 1 uA + 0.8 uA peak at 10 kHz | <= -40 dB | -48.5 dB | -47.2 dB (ss) | extracted core | `thd` |
-| input noise, 1 kHz to 1 MHz | <= 2.5 nA rms | 0.48 nA | 0.51 nA (ff) | extracted core | `noise` |
-| phase margin, 20 nA to 2 uA | >= 45 deg | 69.3 deg (2 uA) | 67.0 deg (ff_cold, 2 uA) | extracted core | `loop` |
-| settling after 0.1 to 1 uA | <= 3 us | 0.70 us | 0.83 us (ss_hot) | extracted core | `step` |
-| start-up from zero input | <= 10 us | 1.39 us | 1.49 us (ss) | extracted core | `startup` |
-| quiescent current | <= 12 uA, tt only | 2.05 uA | | extracted core | `startup` |
-| `ai_pin` from power-up, 20 nA to 2 uA | 92 to 108 | 100.1 to 101.2 | 102.6 (ss, 200 nA) | extracted core | `transfer` |
-| V(y) - V(in) at 1 uA (own row) | within 10 mV | 4.4 mV | 7.6 mV (ff) | extracted core | `gain` |
-| model against transistors | <= 0.3 dB | pending | pending | | `model` |
-| area of `drccm` (stretch) | reported | 1712 um2 | | drawn | LVS |
-| area of `pmirror` (stretch) | reported | 2240 um2 | | drawn | LVS |
+<!-- results: written by make datasheet -->
+<!-- Written by make datasheet from scripts/datasheet.py. Edit the script, not this table. -->
+
+| Row | Limit | Typical (tt) | Worst (where) | Margin | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| `gain`: output over photodiode current at 1 uA, untrimmed, mean +-3 sigma of 30 mismatch samples | 92 to 108 | 94.93 to 104.6 | 105.6 (ff_cold, mean +3 sigma) | 2.358 | A/A | extracted core | `gain` | met |
+| `bandwidth`: -3 dB bandwidth at 1 uA with the 1 pF photodiode | >= 700 | 1302 | 1113 (ss_hot) | 412.6 | kHz | extracted core | `ac` | met |
+| `thd`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz | <= -40 | -48.55 | -47.19 (ss) | 7.187 | dB | extracted core | `thd` | met |
+| `noise`: input-referred noise over 1 kHz to 1 MHz, from .noise | <= 2.5 | 0.4824 | 0.5076 (ff) | 1.992 | nA rms | extracted core | `noise` | met |
+| `phase_margin`: phase margin of the regulation loop from 20 nA to 2 uA | >= 45 | 69.27 to 82.16 | 67.03 (ff_cold, 2 uA) | 22.03 | deg | extracted core | `loop` | met |
+| `settling`: output settled to 1 % after a 0.1 to 1 uA input step | <= 3 | 0.6985 | 0.8286 (ss_hot) | 2.171 | us | extracted core | `step` | met |
+| `startup`: output within 1 % of its final value after a step from zero input to 1 uA | <= 10 | 1.394 | 1.492 (ss) | 8.508 | us | extracted core | `startup` | met |
+| `quiescent`: supply current at zero input, reference current included | <= 12, tt only | 2.053 | 2.053 (tt) | 9.947 | uA | extracted core | `startup` | met |
+| `model_agreement`: absolute difference between the gain of the model and that of the extracted transistors at 1 uA | <= 0.3 | 0.0001393 | 0.0001908 (ss) | 0.2998 | dB | model | `model` | met |
+| `function_tt`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, typical corner | 92 to 108, tt only | 100.1 to 101.2 | 101.2 (tt, 200 nA) | 6.812 | A/A | extracted core | `transfer` | met |
+| `function`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, every corner | 92 to 108 | 100.1 to 101.2 | 102.6 (ss, 200 nA) | 5.430 | A/A | extracted core | `transfer` | met |
+| `gain_range`: output over photodiode current within 3 % from 20 nA to 2 uA at typical (stretch) | 97 to 103, tt only | 76.85 to 100.1 | 76.85 (tt, 20 nA) | -20.15 | A/A | extracted core | `transfer` | missed |
+| `thd_typical`: THD at typical (stretch) | <= -46, tt only | -48.55 | -48.55 (tt) | 2.548 | dB | extracted core | `thd` | met |
+| `area_drccm`: drawn area of the regulated NMOS mirror (stretch) | reported | 1712 |  | no limit | um2 | drawn layout | layout | measured |
+| `area_pmirror`: drawn area of the PMOS output mirror (stretch) | reported | 2240 |  | no limit | um2 | drawn layout | layout | measured |
+| `regulation`: V(y) - V(in) at 1 uA: VGS of N3 against VDS of N1 at the built wN (own row) | -10 to 10 | 4.375 | 7.613 (ff) | 2.387 | mV | extracted core | `gain` | met |
+| `model_gain`: gain of danmir_model at 1 uA, fitted from the corner's transistor runs (own row) | 92 to 108 | 100.1 | 100.5 (ss) | 7.486 | A/A | model | `model` | met |
+
+<!-- end of results -->
 
 At tt the single run gives `ai` = 100.09 and `ai_pin` = 100.75 at 1 uA
 (`gain`). The photodiode-referred gain at 20 nA is 76.9 at tt (`transfer`),
@@ -102,19 +113,39 @@ ff and ss transistors against wcs and bcs passives at 3.3 V and 27 C
 row was met there, on the schematic in `records/crossings-schematic.txt` and
 on the extracted core in `records/crossings.txt`.
 
+## Model
+
+`danmir_model` (`model/danmir_model.sv`) is a real-number SystemVerilog model
+for Icarus (`-g2012`). Its output current is A(i) i through one pole p(i),
+both taken at the instantaneous photocurrent i, plus k2 (i - Idc)^2. It reads
+A and p at 20 rows from 20 nA to 2 uA, Idc and k2 from a table that
+`model/fit.py` writes. The `model` bench of `signoff/danmir.toml` makes that
+table at each corner from the extracted core: a DC sweep for A, AC runs at 13
+currents for p (the -3 dB frequency of each), and the 1 uA plus 0.8 uA peak
+sine at 10 kHz for k2, fitted by least squares to what A and p leave
+unexplained. It then runs the model's own bench (`model/danmir_model_tb.sv`)
+and prints the gain, bandwidth and THD at 1 uA of the model beside those of
+the transistors, and `gain_error_db`, which the agreement row holds. The
+model stands for the IP together with the bench photodiode (1 pF, 100 MOhm),
+whose shunt loss is part of A at low current.
+
+`make long-thd` fits the model at tt and ss and records its THD over input
+level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
+(model figures, 64 periods a run).
+
 ## Status
 
-The last line of the sign-off of `signoff/danmir.toml` is `SIGNOFF OPEN`,
-because the items in `signoff/pending` are not done yet: the real-number model
-with its `model` bench and agreement row, `long-thd`, the datasheet and the
-planted fault that must move a figure of the model. Only `SIGNOFF PASS` is
-signed off.
+The last line of the sign-off of `signoff/danmir.toml` is `SIGNOFF PASS`, and
+`signoff/pending` is empty. Only `SIGNOFF PASS` is signed off.
 
-Two planted faults are in place, each a patch that signoff applies to a copy
-of the project: `tests/faults/ibias_output_ratio.patch` (the output side of
-`ibias` drawn at twice the W/L of its diode, caught by the regulation row of
-`signoff/danmir.toml`) and `tests/faults/drccm_n2_source_via.patch` (the vss
-vias of N2 on the drain strips, caught by LVS in `signoff/drccm.toml`).
+Three planted faults are in place, each a patch that signoff applies to a copy
+of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/ibias_output_ratio.patch` | the output side of `ibias` at twice the W/L of its diode | the regulation row of `signoff/danmir.toml` |
+| `tests/faults/drccm_n2_source_via.patch` | the vss vias of N2 on the drain strips | LVS in `signoff/drccm.toml` |
+| `tests/faults/drccm_sense_to_input.patch` | the sense port of `drccm` wired to `in` in `danmir_core` | the model's own gain row `model_gain` of `signoff/danmir.toml` |
 
 ## Use
 
@@ -124,8 +155,9 @@ The project needs these tools on the machine:
   `SIGNOFF PASS` is signed off.
 - ngspice 45, xschem, Magic 8.3, netgen, KLayout, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
-- Python 3.11 with numpy, pytest and the klayout module (`.ci/run` installs
-  them), and `$PYTHON_EXE` with the klayout module for the pictures.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model.
+- Python 3.11 with numpy, pytest, matplotlib and the klayout module (`.ci/run`
+  installs them), and `$PYTHON_EXE` with the klayout module for the pictures.
 
 | Command | Does |
 |---|---|
@@ -135,6 +167,9 @@ The project needs these tools on the machine:
 | `make test` | the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN |
 | `make crossings` | the short benches at the crossing corners, recorded in `records/crossings.txt` |
+| `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted core and prints its gain, bandwidth and THD beside the transistors' |
+| `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results table above, from the last `signoff run signoff/danmir.toml` |
 
 ## Files
 
@@ -145,9 +180,11 @@ The project needs these tools on the machine:
 | `layout/` | the Magic scripts of `drccm` and `pmirror`, their shared procedures, the rule measurement and the picture writer |
 | `benches/` | one ngspice deck per bench, and the shared bench models in `fixture.spice` |
 | `meas/` | measurements of settling, THD, bandwidth and epsilon |
+| `model/` | `danmir_model` and its bench, the fit, the model bench flow, its ngspice decks and the long spectra |
 | `scripts/cf_sweep.py` | the wN sweep |
+| `scripts/datasheet.py` | the datasheet writer |
 | `signoff/` | the configurations (`danmir`, `drccm`, `pmirror`), the locked limits and the pending list |
 | `corners/` | the configuration of the crossing corners, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
 | `tests/` | the tests of the measurement scripts, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the layout pictures |
+| `doc/` | the datasheet with its plots, the design review table, the design notes and the layout pictures |
