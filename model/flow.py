@@ -134,9 +134,10 @@ def read_runs(folder):
         currents.append(cli.number(name))
         poles.append(fit.pole(ac[:, 0], ac[:, 1]))
     pole_rows = fit.pole_rows(currents, poles, rows)
-    if not any(math.isclose(current, 1e-6) for current in currents):
+    at_1u = [pole for current, pole in zip(currents, poles) if math.isclose(current, 1e-6)]
+    if not at_1u:
         raise FlowError("the AC deck has no run at 1 uA")
-    bandwidth = poles[[math.isclose(current, 1e-6) for current in currents].index(True)]
+    bandwidth = at_1u[0]
 
     idc, amp, freq = sine_input()
     _, sine = read(folder / "sine.txt", 2, scale="time")

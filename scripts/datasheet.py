@@ -49,7 +49,6 @@ MODEL_FIGURES = [
     ("k2_per_a", "second-order coefficient k2 of the model", "1/A"),
     ("gain_error_db", "gain error of the model", "dB"),
 ]
-MODEL_NAMES = {key for key, _, _ in MODEL_FIGURES}
 
 # plots: 640 x 400 px
 FIGURE_SIZE = (6.4, 4.0)
@@ -437,20 +436,8 @@ def read_curves(spec_dir, corners):
 
 def read_backflow(path):
     """The peak current into out while vdd ramps up, in uA, from the startup bench's log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: can't be read ({error})") from None
-    found = [line.partition(" = ")[2] for line in lines if line.startswith("out_backflow_ua = ")]
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: expected one line 'out_backflow_ua = value', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise DatasheetError(f"{path}: out_backflow_ua {found[0]!r} does not parse") from None
-    if not math.isfinite(value) or value < 0:
+    value = read_log_figures(path, ["out_backflow_ua"])["out_backflow_ua"]
+    if value < 0:
         raise DatasheetError(f"{path}: out_backflow_ua {value} is not a current into out")
     return value
 
@@ -468,6 +455,11 @@ def backflow_text(curves, corners):
 
 
 def read_model_log(path):
+    return read_log_figures(path, [key for key, _, _ in MODEL_FIGURES])
+
+
+def read_log_figures(path, names):
+    """Figures printed once each as 'name = value' in a run's log."""
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -479,7 +471,7 @@ def read_model_log(path):
     for number, line in enumerate(lines, start=1):
         name, equals, value = line.partition(" = ")
         name = name.strip()
-        if not equals or name not in MODEL_NAMES:
+        if not equals or name not in names:
             continue
         if name in figures:
             raise DatasheetError(f"{path}: line {number}: {name} printed twice")
@@ -489,7 +481,7 @@ def read_model_log(path):
             raise DatasheetError(f"{path}: line {number} does not parse: {line!r}") from None
         if not math.isfinite(figures[name]):
             raise DatasheetError(f"{path}: line {number}: {name} is not finite")
-    missing = [key for key, _, _ in MODEL_FIGURES if key not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no line for {', '.join(missing)}")
     return figures

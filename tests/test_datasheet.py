@@ -449,9 +449,13 @@ BROKEN = {
     "command.log short": (lambda paths: (paths["run"] / "spec/model/ss/command.log").write_text("gain_model = 1\n"),
                           "no line for gain_transistors"),
     "backflow missing": (lambda paths: (paths["run"] / "spec/startup/ss_hot/run.log").write_text("iq_ua = 2\n"),
-                         "expected one line 'out_backflow_ua = value', found 0"),
+                         "no line for out_backflow_ua"),
     "backflow garbled": (lambda paths: (paths["run"] / "spec/startup/ff/run.log").write_text(
         "out_backflow_ua = 1.2e+0x\n"), "does not parse"),
+    "backflow twice": (lambda paths: (paths["run"] / "spec/startup/ss/run.log").write_text(
+        "out_backflow_ua = 120\nout_backflow_ua = 130\n"), "printed twice"),
+    "backflow negative": (lambda paths: (paths["run"] / "spec/startup/tt/run.log").write_text(
+        "out_backflow_ua = -5\n"), "not a current into out"),
     "long-thd garbled": (lambda paths: garble_line(paths["records"] / LONG_THD.name, 7), "does not parse"),
     "picture missing": (lambda paths: (paths["doc"] / "pmirror.png").unlink(), "pmirror.png: no PNG picture"),
     "README markers missing": (lambda paths: paths["readme"].write_text("# Danmir\n"), "expected one line"),
