@@ -6,20 +6,28 @@ PYTHON ?= python3
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := drccm pmirror
 CELLS := drccm pmirror ibias bias
+LAYOUTS := $(CELLS) danmir
 BENCHES := gain transfer ac thd noise loop step startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
 LONG_THD_CORNERS := tt ss
 
-.PHONY: all netlists layout pictures characterise test cf-sweep crossings model long-thd datasheet clean
+.PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings model long-thd datasheet clean
 
 all: characterise
 
+# Python packages from requirements.txt; pip installs only what is missing
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # leaf netlists from xschem
-netlists: $(CELLS:%=build/xschem/%.spice) build/leaves.spice
+netlists: $(CELLS:%=build/xschem/%.spice) build/leaves.spice build/danmir_top.spice
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -30,8 +38,12 @@ build/xschem/%.spice: cells/%.sch
 build/leaves.spice: $(CELLS:%=build/xschem/%.spice)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
 
+# the whole IP for its LVS: the leaves, danmir_core and danmir, with no wire loads
+build/danmir_top.spice: build/leaves.spice netlist/danmir_core.spice netlist/danmir.spice
+	{ grep -v '^\.end$$' build/leaves.spice; sed '/^\.include/d' netlist/danmir_core.spice netlist/danmir.spice; } > $@
+
 # drawn cells: one Magic script a cell, then the latch-up and wide-line rules
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) | packages
 	$(PYTHON) layout/rules.py $^
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -43,12 +55,23 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	  rm -f $@; exit 1; fi
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
+# the assembled IP sources every leaf script
+build/layout/danmir.gds: $(CELLS:%=layout/%.tcl)
+
 # pictures of the drawn cells for the documents
-pictures: $(LAYOUTS:%=build/layout/%.gds)
+pictures: $(LAYOUTS:%=build/layout/%.gds) | packages
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
+# Capacitance of the tracks between the leaves for the benches: each net of the
+# extracted IP less the same net in the extracted leaves
+wires: netlists layout
+	signoff extract signoff/danmir_top.toml danmir
+	signoff extract signoff/danmir.toml $(CELLS)
+	$(PYTHON) scripts/wires.py --extracted build/extracted --out netlist/wires.spice \
+	  --run "make wires (signoff extract of danmir in signoff/danmir_top.toml and of its leaves in signoff/danmir.toml)"
+
 # every bench once at one corner, through the sign-off tool's own runner
-characterise: netlists
+characterise: netlists layout
 	@mkdir -p build/char
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/danmir.toml $$bench --corner $(CORNER) || exit 1; \
@@ -80,10 +103,10 @@ long-thd: netlists layout
 
 # the datasheet and the README's results table, from the last full sign-off
 # run of signoff/danmir.toml and the records
-datasheet:
+datasheet: | packages
 	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md
 
-cf-sweep: netlists
+cf-sweep: netlists | packages
 	$(PYTHON) scripts/cf_sweep.py --corner $(CORNER)
 
 test: netlists layout

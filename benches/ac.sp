@@ -5,6 +5,7 @@
 .include ../netlist/danmir.spice
 .include ../build/leaves.spice
 .include fixture.spice
+.include ../netlist/wires.spice
 
 .param vdd=3.3 ipd=1u
 Ipd 0 pd dc {ipd} ac 1

@@ -3,6 +3,7 @@
 .include ../netlist/danmir_core.spice
 .include ../build/leaves.spice
 .include fixture.spice
+.include ../netlist/wires.spice
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -11,8 +12,15 @@
 .param vdd=3.3
 .param iin=1u
 
+* danmir with its loop open. The inner nets keep the names that the track
+* loads of wires.spice reach, and the loop track sits on the g4 side.
+.subckt danmir_open vdd vss in out iref reg g4_port
+Xcore vdd vss in out iref reg g4 danmir_core
+Vg4 g4 g4_port 0
+.ends
+
 Ipd 0 pd {iin}
-Xdut vdd 0 in out iref reg g4 danmir_core
+Xdut vdd 0 in out iref reg g4 danmir_open
 
 * probe sources, both zero at DC so that the operating point is the closed loop
 Vprobe g4 reg dc 0 ac 0
@@ -24,7 +32,7 @@ set num_threads=1
 * closed-loop operating point
 op
 let reg_v = v(reg)
-let y_v = v(xdut.xdrccm.y)
+let y_v = v(xdut.xcore.xdrccm.y)
 echo "reg_v = $&reg_v"
 echo "y_v = $&y_v"
 

@@ -5,6 +5,7 @@
 .include ../netlist/danmir.spice
 .include ../build/leaves.spice
 .include fixture.spice
+.include ../netlist/wires.spice
 
 .param vdd=3.3
 Ipd 0 pd pwl(0 0.1u 40u 0.1u 40.01u 1u)

@@ -5,6 +5,7 @@
 .include ../netlist/danmir.spice
 .include ../build/leaves.spice
 .include fixture.spice
+.include ../netlist/wires.spice
 
 .param vdd=3.3
 Ipd 0 pd sin(1u 0.8u 10k)

@@ -5,6 +5,7 @@
 .include ../netlist/danmir.spice
 .include ../build/leaves.spice
 .include fixture.spice
+.include ../netlist/wires.spice
 
 * levels fall, so each one is reached from above: 2 uA for 100 us, 1 uA and
 * 200 nA for 50 us each, then 20 nA for 200 us

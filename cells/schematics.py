@@ -75,14 +75,6 @@ DEVICES = {
     ],
 }
 
-# Wire loads of the inner nodes of the undrawn cells, (name, node, return, value).
-# The nets between cells carry theirs in netlist/danmir_core.spice. The PMOS
-# nodes run over the NWell, so their return is vdd.
-WIRE_LOADS = {
-    "ibias": [("Cw_pad", "pad", "vdd", "2f"), ("Cw_pcd", "pcd", "vdd", "2f")],
-    "bias": [("Cw_nb", "nb", "vss", "3f"), ("Cw_nc", "nc", "vss", "2f")],
-}
-
 # ports in the order of the .subckt line
 PORTS = {
     "drccm": [("in", "ipin"), ("x", "opin"), ("reg", "opin"), ("g4", "ipin"),
@@ -177,9 +169,6 @@ class Sheet:
             f"C {{{group.symbol}}} {x} {y} 0 0 {{name={name}\nl={group.l}\nw={group.w}\n"
             f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
 
-    def capacitor(self, name, value, x, y):
-        self.instances.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n}}")
-
     def render(self):
         header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         wires = [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for (x1, y1), (x2, y2), net in self.segments]
@@ -225,21 +214,6 @@ def block_caption(block, units):
             if units[name][0] not in groups:
                 groups.append(units[name][0])
     return "\n".join(f"{group.label}: {group.reason}" for group in groups)
-
-
-def draw_wire_loads(sheet, cell, y):
-    loads = WIRE_LOADS.get(cell, [])
-    if not loads:
-        return
-    sheet.text("wire load estimates of the inner nodes", 0, y, CAPTION_SIZE)
-    y += 30 + STUB + 30 + CAPTION_LINE
-    for index, (name, node, ground, value) in enumerate(loads):
-        x = UNIT_OFFSET + index * PITCH
-        sheet.capacitor(name, value, x, y)
-        sheet.wire(x, y - 30, x, y - 30 - STUB, node)
-        sheet.label(x, y - 30 - STUB, node, True)
-        sheet.wire(x, y + 30, x, y + 30 + STUB, ground)
-        sheet.label(x, y + 30 + STUB, ground, True)
 
 
 def draw_cell(cell):
@@ -291,7 +265,6 @@ def draw_cell(cell):
                 raise SystemExit(f"{cell}: {unit[0]} and {below} are stacked but share no net")
             draw_unit(sheet, group, unit, x, y, above, below)
 
-    draw_wire_loads(sheet, cell, band_y + 30 + STUB)
 
     sheet.texts.insert(0, f"T {{{NOTE}}} {PORT_X - 60} {top - 60} 0 0 0.4 0.4 {{}}")
     return sheet.render()

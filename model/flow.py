@@ -45,11 +45,12 @@ class FlowError(MeasError):
 
 def write_corner(folder, header, netlist):
     """The corner's models and cells, the top level and the bench fixture."""
-    lines = ["* models and cells of this corner, then the top level and the fixture",
+    lines = ["* models and cells of this corner, then the top level, the fixture and the track loads",
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{ROOT / "netlist" / "danmir.spice"}"',
-             f'.include "{ROOT / "benches" / "fixture.spice"}"']
+             f'.include "{ROOT / "benches" / "fixture.spice"}"',
+             f'.include "{ROOT / "netlist" / "wires.spice"}"']
     (folder / "corner.spice").write_text("\n".join(lines) + "\n")
 
     # The kit's OSDI devices load from .spiceinit beside the deck.
