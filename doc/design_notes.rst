@@ -3,8 +3,8 @@ Design notes
 
 Each failure we met on the way, with its cause and fix. The first part is
 the first cut, and its figures are from the schematic (leaves with estimated
-wire loads). The second part is the drawn core, and names the view of each
-figure. Where no bench is named, a figure comes from a scratch
+wire loads). The parts after it, the drawn core, the model and the whole IP
+drawn, name the view of each figure. Where no bench is named, a figure comes from a scratch
 operating-point or .ac deck around the same netlists, run once outside CI and
 not kept.
 
@@ -224,3 +224,59 @@ sat low there.
 
 Fix: AC runs at 13 currents, about 1-2-3-5-7 per decade, which gives
 1296 kHz.
+
+
+Whole IP drawn
+--------------
+
+``ibias`` and ``bias`` are drawn by ``layout/ibias.tcl`` and
+``layout/bias.tcl`` and signed off by ``signoff/ibias.toml`` and
+``signoff/bias.toml``. ``layout/danmir.tcl`` places the four leaves and joins
+them. The figures of the whole circuit come from ``signoff run
+signoff/danmir.toml`` with every leaf extracted and the track loads of
+``netlist/wires.spice`` in the benches.
+
+Extraction of bias never finished
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``signoff sim signoff/bias.toml bias_imin --corner tt`` stopped
+with "magic had not finished after 3 minutes", and the netlist that Magic
+wrote was empty.
+
+Cause: the Metal1 link from the source of PB1 ended exactly at the inner edge
+of the diffusion of its NWell ring, but ``danmir::tie_ring`` draws its Metal1
+0.05 um inside that edge. The source of PB1 was left floating as a node of
+its own, with no path but its capacitance to the well.
+
+Fix: the link runs 0.3 um into the ring. Extraction now takes about a
+second.
+
+Leaf scripts that share variable names
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first assembly of the IP stopped in Magic with ``can't set "column(0)":
+variable isn't array``.
+
+Cause: ``layout/danmir.tcl`` draws every leaf in its own session by sourcing
+the leaf scripts one after another at global scope. ``drccm.tcl`` leaves
+``column`` behind as a loop variable, and ``pmirror.tcl`` then uses the same
+name as an array.
+
+Fix: each leaf script is sourced inside a procedure, so its variables live
+and die with that call. The procedures it defines stay global.
+
+Track loads against the estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimated wire loads of the nets between the leaves were 10 fF on
+``sense``, 5 fF on ``reg``, 20 fF on ``vcp`` and 5 fF on ``iref``. The
+extraction of the assembled IP, less the same nets in the extracted leaves
+(``make wires``), gives 1.7 fF, 2.0 fF, 9.1 fF and 0.7 fF, and 2.2 fF on
+``x``, which had no estimate. The tracks are short because ``ibias`` and
+``bias`` sit in a column right beside the ports of ``drccm`` that they serve.
+
+With every leaf extracted and these loads in, the figures of ``signoff run
+signoff/danmir.toml`` hardly moved from those of the drawn core alone: the
+lowest phase margin went from 67.0 to 66.7 degrees (ff_cold, 2 uA), the
+lowest bandwidth from 1113 kHz to 1112 kHz (ss_hot), and the gain at ff_cold
+from 94.54 to 105.64 to 94.54 to 105.65 as mean -3 and +3 sigma.

@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only
 the specification and the plan. They worked concrete cases by hand from the
 kit's model files and ran no simulation. A second reading of the plan later
-added the case on the regulator ratio (row 9). The table keeps each finding,
-how serious it was, what we changed, and the test or run that now covers it.
-Where a run names the extracted core, ``drccm`` and ``pmirror`` are
-simulated from their extracted layouts and ``ibias`` and ``bias`` from their
-schematics. Every other run is on the schematic (xschem leaves, estimated wire
-loads).
+added the case on the regulator ratio (row 9), and a review of the plan for
+the whole IP drawn and the complementary channel added rows 12 and 13 (rows
+10 and 11 concern the complementary channel, which is not built yet). The
+table keeps each finding, how serious it was, what we changed, and the test
+or run that now covers it. Where a run names the extracted IP, every leaf
+(``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
+extracted layout, with the track loads between the leaves from
+``netlist/wires.spice``. Every other run is on the schematic (xschem leaves,
+estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +33,9 @@ loads).
        Units are 6u/3u (18 um2).
      - ``gain`` (30 mismatch samples at every corner) and ``ac`` (every
        corner) in ``signoff run signoff/danmir.toml``, on the extracted
-       core. At tt the gain is 94.9 to 104.6 as mean -3 and +3 sigma, and
+       IP. At tt the gain is 94.9 to 104.6 as mean -3 and +3 sigma, and
        the bandwidth is 1302 kHz with 1.67 pF on ``in``. The worst corners
-       give 94.5 to 105.6 (ff_cold) and 1113 kHz (ss_hot).
+       give 94.5 to 105.6 (ff_cold) and 1112 kHz (ss_hot).
    * - 2
      - The gain was referred to the pin current, so the 100 MOhm shunt of
        the photodiode fell out of it. At 20 nA the shunt takes 15 % to 40 %
@@ -73,7 +76,7 @@ loads).
        them, and only ``loop`` uses ``danmir_core``, with Tian's probe in
        the joint.
      - ``loop`` at 20 nA, 200 nA, 1 uA and 2 uA at every corner. The lowest
-       margin is 67.0 degrees on the extracted core (ff_cold, 2 uA), 69.8
+       margin is 66.7 degrees on the extracted IP (ff_cold, 2 uA), 69.8
        degrees on the schematic. At tt and 20 nA and 1 uA the
        probe agrees within 0.5 degrees with a separate break-and-terminate
        run (a replica core loading ``reg``), run once outside CI and not kept.
@@ -116,5 +119,37 @@ loads).
      - ``test_construction_error_does_not_pull_to_the_lowest_wn`` in
        ``tests/test_meas_epsilon.py``, and the ``regulation`` row of
        ``signoff/danmir.toml``: V(y) - V(in) within 10 mV at 1 uA at every
-       corner (1.5 mV to 7.6 mV on the schematic). With one N5 unit
-       (wN = 0) it reads -35 mV to -40 mV.
+       corner (1.5 mV to 7.6 mV on the extracted IP). With one N5 unit
+       (wN = 0) it reads -35 mV to -40 mV on the schematic.
+   * - 12
+     - The order of work could break what was signed off. Drawing ``bias``
+       and assembling a five-pin ``danmir``, then giving ``bias`` new ports
+       and ``danmir`` two more pins for the complementary channel, would
+       fail LVS of ``bias`` and of the whole IP, break the instance of
+       ``bias`` in the main configuration, put every row back on the
+       schematic and stop the planted faults from applying.
+     - serious
+     - ``bias`` keeps its five ports and ``danmir`` its five pins. The
+       complementary channel will be a second IP, ``danmir2``, which takes
+       only ``vcp`` from ``bias`` and has a configuration of its own.
+     - ``signoff run`` on ``signoff/bias.toml`` (DRC, LVS, extraction and
+       Imin of 3.5 nA to 6.8 nA at ss to ff), on ``signoff/danmir_top.toml``
+       (DRC and LVS of the whole IP, settling of the extracted IP after the
+       0.1 to 1 uA step, 0.61 us to 0.83 us at ff_cold to ss_hot) and on
+       ``signoff/danmir.toml``, whose notes name no cell simulated from its
+       SPICE netlist and no row met only on the schematic.
+   * - 13
+     - Drawing ``ibias`` hollowed the planted fault ``ibias_output_ratio``.
+       The patch edited only the schematic, while the main configuration
+       simulates the extraction of the unpatched layout, so the regulation
+       row stayed near 4 mV, or the run stopped on an LVS mismatch, a check
+       that cannot run.
+     - serious
+     - A fault in a drawn cell edits its layout script and its schematic
+       together and builds both (``make netlists layout``). The fault now
+       wires the end dummy of ``ibias`` in parallel with PC, with PC at
+       8u in the schematic to match, so LVS passes and the output mirror
+       has twice the W/L of its diode.
+     - The faults item of ``signoff run signoff/danmir.toml``: the
+       regulation row reads 45 mV to 64 mV with the fault, against 1.5 mV
+       to 7.6 mV without it.

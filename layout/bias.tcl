@@ -47,33 +47,6 @@ set y_vcp [expr {$pb1_y + 0.72}]        ;# on PB1's top gate pad
 
 danmir::start bias
 
-proc tie_dummy {unit} {
-    set x [dict get $unit x]
-    set y [dict get $unit y]
-    set s [dict get $unit s]
-    set d [dict get $unit d]
-    set top [dict get $unit gate_top]
-    set half [dict get $unit half]
-    danmir::rect metal2 [expr {$x + [dict get $unit pad] - 0.2}] [expr {$y + $half - 0.2}] \
-        [expr {$s + 0.1}] [expr {$top + 0.145}]
-    danmir::hwire metal2 [expr {$d - 0.1}] [expr {$s + 0.1}] $y 0.3
-}
-
-proc tie_drain_gate {unit side} {
-    set x [dict get $unit x]
-    set y [dict get $unit y]
-    set d [dict get $unit d]
-    set half [dict get $unit half]
-    set pad_edge [expr {$x - [dict get $unit pad] + 0.2}]
-    if {$side eq "top"} {
-        set pad [dict get $unit gate_top]
-        danmir::rect metal2 [expr {$d - 0.1}] [expr {$y + $half - 0.2}] $pad_edge [expr {$pad + 0.145}]
-    } else {
-        set pad [dict get $unit gate_bottom]
-        danmir::rect metal2 [expr {$d - 0.1}] [expr {$pad - 0.145}] $pad_edge [expr {$y - $half + 0.2}]
-    }
-}
-
 # devices
 set d0  [danmir::mos nmos D_0 $w $l 0 0]
 set nb1 [danmir::mos nmos NB1 $w $l $x_nb1 0]
@@ -87,7 +60,7 @@ set pb1 [danmir::mos pmos PB1 1 5 $x_nb5 $pb1_y]
 
 # vss: dummies, NB1 and NB4 sources, one track to each side of the ring
 foreach unit [list $d0 $d1 $d2] {
-    tie_dummy $unit
+    danmir::tie_dummy $unit
 }
 danmir::hwire metal3 [expr {$ring_left - 0.15}] [expr {[dict get $nb4 s] + 0.15}] $y_vss $track
 danmir::drop_to_metal1 $ring_left $y_vss
@@ -117,7 +90,7 @@ danmir::via via2 $x_imin $y_imin
 danmir::hwire metal3 $edge_left [expr {$x_imin + 0.15}] $y_imin $track
 
 # nb: NB1 diode, NB4 and NB5 gates, NB2 source
-tie_drain_gate $nb1 top
+danmir::tie_drain_gate $nb1 top
 danmir::hwire metal3 [expr {$x_nb1 - 0.15}] [expr {$x_nb4 + 0.15}] $y_gate $track
 danmir::via via2 $x_nb1 $y_gate
 danmir::via via2 $x_nb4 $y_gate
@@ -132,7 +105,7 @@ danmir::via via2 [dict get $nb4 d] $y_nc
 danmir::via via2 [dict get $nb3 s] $y_nc
 
 # iref: NB2 diode on the bottom pads, joined to NB3, out at the bottom edge
-tie_drain_gate $nb2 bottom
+danmir::tie_drain_gate $nb2 bottom
 set y_iref [expr {-$y_gate}]
 set x_iref [expr {($x_nb2 + $x_nb3) / 2.0}]
 danmir::hwire metal3 [expr {$x_nb2 - 0.15}] [expr {$x_nb3 + 0.15}] $y_iref $track
@@ -151,7 +124,7 @@ danmir::ntap_ring $well_x1 $well_y1 $well_x2 $well_y2
 danmir::rect metal1 [expr {[dict get $pb1 s] - 0.15}] [expr {$pb1_y - 0.2}] [expr {$well_x2 + 0.3}] [expr {$pb1_y + 0.2}]
 
 # vcp: PB1 diode, NB3 drain, out at the right edge
-tie_drain_gate $pb1 top
+danmir::tie_drain_gate $pb1 top
 danmir::via via2 $x_nb5 $y_vcp
 danmir::via via2 [dict get $nb3 d] $y_vcp
 danmir::hwire metal3 [expr {$x_nb5 - 0.15}] $edge_right $y_vcp $track

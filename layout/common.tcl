@@ -57,6 +57,36 @@ proc danmir::vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
+# A dummy has its gate tied to its source strip by a metal2 fill at the top
+# pad corner, and both strips joined across the gate.
+proc danmir::tie_dummy {unit} {
+    set x [dict get $unit x]
+    set y [dict get $unit y]
+    set s [dict get $unit s]
+    set d [dict get $unit d]
+    set top [dict get $unit gate_top]
+    set half [dict get $unit half]
+    danmir::rect metal2 [expr {$x + [dict get $unit pad] - 0.2}] [expr {$y + $half - 0.2}] \
+        [expr {$s + 0.1}] [expr {$top + 0.145}]
+    danmir::hwire metal2 [expr {$d - 0.1}] [expr {$s + 0.1}] $y 0.3
+}
+
+# metal2 fill joining a drain strip to the gate pad on the same side (a diode)
+proc danmir::tie_drain_gate {unit side} {
+    set x [dict get $unit x]
+    set y [dict get $unit y]
+    set d [dict get $unit d]
+    set half [dict get $unit half]
+    set pad_edge [expr {$x - [dict get $unit pad] + 0.2}]
+    if {$side eq "top"} {
+        set pad [dict get $unit gate_top]
+        danmir::rect metal2 [expr {$d - 0.1}] [expr {$y + $half - 0.2}] $pad_edge [expr {$pad + 0.145}]
+    } else {
+        set pad [dict get $unit gate_bottom]
+        danmir::rect metal2 [expr {$d - 0.1}] [expr {$pad - 0.145}] $pad_edge [expr {$y - $half + 0.2}]
+    }
+}
+
 # port label on metal, at a point inside a drawn shape of the top cell
 proc danmir::port {name layer x y} {
     box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]

@@ -36,36 +36,6 @@ set column_x 24.2       ;# 1.27 um of Activ space to column 5
 
 danmir::start drccm
 
-# A dummy has its gate tied to its source strip by a metal2 fill at the top
-# pad corner, and both strips joined across the gate.
-proc tie_dummy {unit} {
-    set x [dict get $unit x]
-    set y [dict get $unit y]
-    set s [dict get $unit s]
-    set d [dict get $unit d]
-    set top [dict get $unit gate_top]
-    set half [dict get $unit half]
-    danmir::rect metal2 [expr {$x + [dict get $unit pad] - 0.2}] [expr {$y + $half - 0.2}] \
-        [expr {$s + 0.1}] [expr {$top + 0.145}]
-    danmir::hwire metal2 [expr {$d - 0.1}] [expr {$s + 0.1}] $y 0.3
-}
-
-# metal2 fill joining a drain strip to the gate pad on the same side (a diode)
-proc tie_drain_gate {unit side} {
-    set x [dict get $unit x]
-    set y [dict get $unit y]
-    set d [dict get $unit d]
-    set half [dict get $unit half]
-    set pad_edge [expr {$x - [dict get $unit pad] + 0.2}]
-    if {$side eq "top"} {
-        set pad [dict get $unit gate_top]
-        danmir::rect metal2 [expr {$d - 0.1}] [expr {$y + $half - 0.2}] $pad_edge [expr {$pad + 0.145}]
-    } else {
-        set pad [dict get $unit gate_bottom]
-        danmir::rect metal2 [expr {$d - 0.1}] [expr {$pad - 0.145}] $pad_edge [expr {$y - $half + 0.2}]
-    }
-}
-
 # metal2 link between the facing gate pads of two units of one column, with
 # a via2 at its middle for a metal3 track
 proc gate_link {lower upper {via 0}} {
@@ -138,7 +108,7 @@ for {set row 0} {$row < 6} {incr row} {
         set s [dict get $unit s]
         switch -glob -- $kind {
             D* {
-                tie_dummy $unit
+                danmir::tie_dummy $unit
                 danmir::via via2 $d $y_vss
                 danmir::via via2 $s $y_vss
             }
@@ -172,8 +142,8 @@ set y_n1c [expr {3 * $pitch_y + $big_n1c}]
 danmir::hwire metal3 [expr {[dict get $n1d d] - 0.15}] [expr {[dict get $n1c s] + 0.15}] $y_n1c 0.3
 danmir::via via2 [dict get $n1d d] $y_n1c
 danmir::via via2 [dict get $n1c s] $y_n1c
-tie_drain_gate $n1a top
-tie_drain_gate $n1c bottom
+danmir::tie_drain_gate $n1a top
+danmir::tie_drain_gate $n1c bottom
 
 # in: gate pads chained down each column by metal2 links, and one metal3
 # track across the middle gap. Only pads of in-gated units are linked.
@@ -209,7 +179,7 @@ for {set index 0} {$index < 6} {incr index} {
     set y_drain [expr {$y + $small_upper}]
     switch -glob -- $name {
         Dsmall_* {
-            tie_dummy $unit
+            danmir::tie_dummy $unit
         }
         N3_* {
             danmir::hwire metal3 [expr {$d - 0.15}] [expr {$reg_spine + 0.15}] $y_drain 0.3
@@ -261,7 +231,7 @@ for {set index 0} {$index < 12} {incr index} {
     set unit [danmir::mos nmos $name 3 1.5 $x $row_y]
     set cascode($index) $unit
     if {$index == 0 || $index == 11} {
-        tie_dummy $unit
+        danmir::tie_dummy $unit
     } else {
         danmir::via via2 [dict get $unit d] [expr {$row_y + $small_upper}]
         danmir::via via2 [dict get $unit s] [expr {$row_y + $small_lower}]
