@@ -2,7 +2,11 @@
 
 # Danmir datasheet
 
-Danmir is a current-mode photodiode amplifier in IHP SG13G2. It sinks the photodiode current at `in` and sources 100 times that current at `out`. The gain is split into two mirrors of 1:10. The first, `drccm`, is a dynamically regulated cascode NMOS mirror whose regulator holds the drain of the output array at the VDS of the input device, so channel-length modulation drops out of the ratio. The second, `pmirror`, is a wide-swing PMOS cascode mirror that sources the output. `ibias` and `bias` derive the bias of both from the reference current at `iref`.
+Danmir is a current-mode photodiode amplifier in IHP SG13G2. It sinks the photodiode current at `in` and sources
+100 times that current at `out`. The gain is split into two mirrors of 1:10. The first, `drccm`, is a dynamically
+regulated cascode NMOS mirror whose regulator holds the drain of the output array at the VDS of the input device,
+so channel-length modulation drops out of the ratio. The second, `pmirror`, is a wide-swing PMOS cascode mirror
+that sources the output. `ibias` and `bias` derive the bias of both from the reference current at `iref`.
 
 ## Pins
 
@@ -25,7 +29,7 @@ Danmir is a current-mode photodiode amplifier in IHP SG13G2. It sinks the photod
 | output load | 2 kOhm (rppd) and 0.5 pF, returned to 1.0 V |
 | reference current into `iref` | 1 uA |
 
-While `vdd` ramps up from 0 V, a load returned to a live rail holds `out` above `vdd`, and current flows into `out` through the drain junctions of the output devices. With the bench load its peak is 130 uA (ss) to 212 uA (ff) (`out_backflow_ua` of the `startup` bench on the extracted core). It stops once `vdd` is within a junction drop of the output, and a system that powers the load before `vdd` must allow for it.
+While `vdd` ramps up from 0 V, a load returned to a live rail holds `out` above `vdd`, and current flows into `out` through the drain junctions of the output devices. With the bench load its peak is 130 uA (ss) to 212 uA (ff), from `out_backflow_ua` of the `startup` bench in `signoff run signoff/danmir.toml` (extracted). It stops once `vdd` is within a junction drop of the output, and a system that powers the load before `vdd` must allow for it.
 
 The benches hold these conditions. Every row is judged at the corners below, taken from `signoff/danmir.limits.toml`, unless the row names fewer.
 
@@ -41,80 +45,73 @@ The benches hold these conditions. Every row is judged at the corners below, tak
 
 Every figure below comes from one run of `signoff run signoff/danmir.toml`, whose files are in `build/signoff/danmir`. The run ended in `SIGNOFF PASS`.
 
-`drccm` and `pmirror` are drawn, and every bench of the whole circuit simulates their extracted netlists with `ibias` and `bias` from their schematics. The `values.csv` of signoff marks these rows "schematic" because those cells have no layout, and the tables below call them "extracted core". The model rows are figures of the real-number model, compared with the extracted core. The areas are the bounding boxes of the drawn layout.
+Every cell is drawn, and every bench simulates the extracted netlists of `drccm`, `pmirror`, `ibias` and `bias`. The model rows are figures of the real-number model, fitted from the same netlists. The areas are the bounding boxes of the drawn layout.
 
-The typical column holds the figures at tt, and the worst column the figure nearest its limit over every corner of the row, with where it was taken. The margin is the distance of that figure from the limit in the row's unit, positive when the limit is met. For a row with two limits it is the distance to the nearer one.
+The typical column holds the figures at tt. The worst figure, where it was taken and the status are signoff's own judgement of the row over every corner that the row names. The rows marked own are the project's, from `signoff/danmir.toml`, and the others are the specification's.
 
-| Row | Limit | Typical (tt) | Worst (where) | Margin | Unit | View | Bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| `gain`: output over photodiode current at 1 uA, untrimmed, mean +-3 sigma of 30 mismatch samples | 92 to 108 | 94.93 to 104.6 | 105.6 (ff_cold, mean +3 sigma) | 2.358 | A/A | extracted core | `gain` | met |
-| `bandwidth`: -3 dB bandwidth at 1 uA with the 1 pF photodiode | >= 700 | 1302 | 1113 (ss_hot) | 412.6 | kHz | extracted core | `ac` | met |
-| `thd`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz | <= -40 | -48.55 | -47.19 (ss) | 7.187 | dB | extracted core | `thd` | met |
-| `noise`: input-referred noise over 1 kHz to 1 MHz, from .noise | <= 2.5 | 0.4824 | 0.5076 (ff) | 1.992 | nA rms | extracted core | `noise` | met |
-| `phase_margin`: phase margin of the regulation loop from 20 nA to 2 uA | >= 45 | 69.27 to 82.16 | 67.03 (ff_cold, 2 uA) | 22.03 | deg | extracted core | `loop` | met |
-| `settling`: output settled to 1 % after a 0.1 to 1 uA input step | <= 3 | 0.6985 | 0.8286 (ss_hot) | 2.171 | us | extracted core | `step` | met |
-| `startup`: output within 1 % of its final value after a step from zero input to 1 uA | <= 10 | 1.394 | 1.492 (ss) | 8.508 | us | extracted core | `startup` | met |
-| `quiescent`: supply current at zero input, reference current included | <= 12, tt only | 2.053 | 2.053 (tt) | 9.947 | uA | extracted core | `startup` | met |
-| `model_agreement`: absolute difference between the gain of the model and that of the extracted transistors at 1 uA | <= 0.3 | 0.0001393 | 0.0001908 (ss) | 0.2998 | dB | model | `model` | met |
-| `function_tt`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, typical corner | 92 to 108, tt only | 100.1 to 101.2 | 101.2 (tt, 200 nA) | 6.812 | A/A | extracted core | `transfer` | met |
-| `function`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, every corner | 92 to 108 | 100.1 to 101.2 | 102.6 (ss, 200 nA) | 5.430 | A/A | extracted core | `transfer` | met |
-| `gain_range`: output over photodiode current within 3 % from 20 nA to 2 uA at typical (stretch) | 97 to 103, tt only | 76.85 to 100.1 | 76.85 (tt, 20 nA) | -20.15 | A/A | extracted core | `transfer` | missed |
-| `thd_typical`: THD at typical (stretch) | <= -46, tt only | -48.55 | -48.55 (tt) | 2.548 | dB | extracted core | `thd` | met |
-| `area_drccm`: drawn area of the regulated NMOS mirror (stretch) | reported | 1712 |  | no limit | um2 | drawn layout | layout | measured |
-| `area_pmirror`: drawn area of the PMOS output mirror (stretch) | reported | 2240 |  | no limit | um2 | drawn layout | layout | measured |
-
-The rows below are the project's own, from `signoff/danmir.toml`.
-
-| Row | Limit | Typical (tt) | Worst (where) | Margin | Unit | View | Bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| `regulation`: V(y) - V(in) at 1 uA: VGS of N3 against VDS of N1 at the built wN | -10 to 10 | 4.375 | 7.613 (ff) | 2.387 | mV | extracted core | `gain` | met |
-| `model_gain`: gain of danmir_model at 1 uA, fitted from the corner's transistor runs | 92 to 108 | 100.1 | 100.5 (ss) | 7.486 | A/A | model | `model` | met |
+| Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `gain`: output over photodiode current at 1 uA, untrimmed, mean +-3 sigma of 30 mismatch samples | 92 to 108 | 94.93 to 104.6 | 105.6 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain` | met |
+| `bandwidth`: -3 dB bandwidth at 1 uA with the 1 pF photodiode | >= 700 | 1302 | 1112 (ss_hot) | kHz | extracted | `ac` | met |
+| `thd`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz | <= -40 | -48.55 | -47.18 (ss) | dB | extracted | `thd` | met |
+| `noise`: input-referred noise over 1 kHz to 1 MHz, from .noise | <= 2.5 | 0.4824 | 0.5076 (ff) | nA rms | extracted | `noise` | met |
+| `phase_margin`: phase margin of the regulation loop from 20 nA to 2 uA | >= 45 | 68.91 to 82.26 | 66.66 (ff_cold iin=2u) | deg | extracted | `loop` | met |
+| `settling`: output settled to 1 % after a 0.1 to 1 uA input step | <= 3 | 0.6987 | 0.8288 (ss_hot) | us | extracted | `step` | met |
+| `startup`: output within 1 % of its final value after a step from zero input to 1 uA | <= 10 | 1.426 | 1.493 (ss) | us | extracted | `startup` | met |
+| `quiescent`: supply current at zero input, reference current included | <= 12, tt only | 2.053 | 2.053 (tt) | uA | extracted | `startup` | met |
+| `model_agreement`: absolute difference between the gain of the model and that of the extracted transistors at 1 uA | <= 0.3 | 0.0001393 | 0.0001908 (ss) | dB | model | `model` | met |
+| `function_tt`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, typical corner | 92 to 108, tt only | 100.1 to 101.2 | 101.2 (tt) | A/A | extracted | `transfer` | met |
+| `function`: whole circuit from power-up, output over pin current at 2 uA, 1 uA, 200 nA and 20 nA, every corner | 92 to 108 | 100.1 to 101.2 | 102.6 (ss) | A/A | extracted | `transfer` | met |
+| `gain_range`: output over photodiode current within 3 % from 20 nA to 2 uA at typical (stretch) | 97 to 103, tt only | 76.85 to 100.1 | 76.85 (tt) | A/A | extracted | `transfer` | missed |
+| `thd_typical`: THD at typical (stretch) | <= -46, tt only | -48.55 | -48.55 (tt) | dB | extracted | `thd` | met |
+| `area_drccm`: drawn area of the regulated NMOS mirror (stretch) | reported |  | 1712 (the bounding box of drccm) | um2 | drawn layout | layout | measured |
+| `area_pmirror`: drawn area of the PMOS output mirror (stretch) | reported |  | 2240 (the bounding box of pmirror) | um2 | drawn layout | layout | measured |
+| `regulation`: V(y) - V(in) at 1 uA: VGS of N3 against VDS of N1 at the built wN (own row) | -10 to 10 | 4.375 | 7.613 (ff) | mV | extracted | `gain` | met |
+| `model_gain`: gain of danmir_model at 1 uA, fitted from the corner's transistor runs (own row) | 92 to 108 | 100.1 | 100.5 (ss) | A/A | model | `model` | met |
 
 ### Model against transistors
 
-The `model` bench fits the real-number model at each corner from transistor runs on the extracted core and compares the two at 1 uA (`spec/model/CORNER/command.log`). The rows marked model are figures of the real-number model, and those marked transistors come from the extracted core.
+The `model` bench fits the real-number model at each corner from transistor runs and compares the two at 1 uA (`spec/model/CORNER/command.log` of `signoff run signoff/danmir.toml`). The rows marked model are figures of the real-number model, and those marked transistors are simulated (extracted).
 
 | Figure at 1 uA | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
 | gain, model (A/A) | 100.1 | 100.5 | 99.66 | 99.65 | 100.5 |
 | gain, transistors (A/A) | 100.1 | 100.5 | 99.67 | 99.65 | 100.5 |
-| bandwidth, model (kHz) | 1296 | 1425 | 1104 | 1125 | 1456 |
-| bandwidth, transistors (kHz) | 1302 | 1437 | 1113 | 1134 | 1467 |
-| THD, model (dB) | -49.14 | -47.48 | -48.48 | -48.82 | -48.43 |
-| THD, transistors (dB) | -48.55 | -47.19 | -47.76 | -48.05 | -48.05 |
-| second-order coefficient k2 of the model (1/A) | 16194 | 14558 | 17332 | 18717 | 16881 |
-| gain error of the model (dB) | 0.0001393 | 0.0001908 | 0.0001547 | 0.00003878 | 0.00008062 |
+| bandwidth, model (kHz) | 1296 | 1425 | 1103 | 1124 | 1455 |
+| bandwidth, transistors (kHz) | 1302 | 1437 | 1112 | 1133 | 1467 |
+| THD, model (dB) | -49.13 | -47.48 | -48.48 | -48.82 | -48.43 |
+| THD, transistors (dB) | -48.55 | -47.18 | -47.76 | -48.04 | -48.05 |
+| second-order coefficient k2 of the model (1/A) | 16194 | 14558 | 17334 | 18717 | 16882 |
+| gain error of the model (dB) | 0.0001393 | 0.0001908 | 0.0001547 | 0.00003879 | 0.00008062 |
 
 ## Curves
 
-The plots are drawn by `scripts/datasheet.py` from the files of the same run, with one colour for each corner.
+Every curve below comes from the same run of `signoff run signoff/danmir.toml` (extracted) unless it says otherwise, with one colour for each corner.
 
-The first plot shows the gain against photodiode current, `ai` = I(out)/Ipd (solid) and `ai_pin` = I(out)/I(in) (dashed), from the DC sweep of the `model` bench on the extracted core (`spec/model/CORNER/dc.txt`). `ai` falls at low current because the 100 MOhm shunt of the photodiode takes part of its current.
+The first plot shows the gain against photodiode current, `ai` = I(out)/Ipd (solid) and `ai_pin` = I(out)/I(in) (dashed), from the DC sweep of the `model` bench (`spec/model/CORNER/dc.txt`). `ai` falls at low current because the 100 MOhm shunt of the photodiode takes part of its current.
 
 ![gain against input current](gain.png)
 
-The AC response |Iout/Ipd| at 1 uA comes from the `ac` bench on the extracted core (`spec/ac/CORNER/ac.txt`). The dotted line is the bandwidth limit.
+The AC response |Iout/Ipd| at 1 uA comes from the `ac` bench (`spec/ac/CORNER/ac.txt`). The dotted line is the bandwidth limit.
 
 ![AC response](ac.png)
 
-The step response shows the output current for an input step from 0.1 uA to 1 uA at 40 us, from the `step` bench on the extracted core (`spec/step/CORNER/step.txt`).
+The step response shows the output current for an input step from 0.1 uA to 1 uA at 40 us, from the `step` bench (`spec/step/CORNER/step.txt`).
 
 ![step response](step.png)
 
-The next plot shows the THD of the long spectra against input level, one line for each frequency, from `records/long-thd-tt.txt`, `records/long-thd-ss.txt` (`make long-thd`). These are model figures, from the real-number model. No record exists for ss_hot, ff and ff_cold.
-
-The level is the DC input current, and each run adds the sine peak given in its record. The THD rises towards low levels and high frequencies, because the pole of the input node falls with the current and moves within each period of a deep modulation. The THD row of the specification is taken at 1 uA and 10 kHz. The dotted line is the THD limit of -40 dB.
+The next plot shows the THD of the long spectra against input level, one line for each frequency, from `records/long-thd-tt.txt` and `records/long-thd-ss.txt` (`make long-thd`, model). The level is the DC input current, and each run adds the sine peak given in its record. The THD rises towards low levels and high frequencies, because the pole of the input node falls with the current and moves within each period of a deep modulation. The THD row of the specification is taken at 1 uA and 10 kHz. The dotted line is the THD limit of -40 dB. No record exists for `ss_hot`, `ff` and `ff_cold`.
 
 ![THD against input level](thd.png)
 
-The input-referred noise density from 1 kHz to 1 MHz at 1 uA comes from the `noise` bench on the extracted core (`spec/noise/CORNER/noise.txt`).
+The input-referred noise density from 1 kHz to 1 MHz at 1 uA comes from the `noise` bench (`spec/noise/CORNER/noise.txt`).
 
 ![input noise density](noise.png)
 
 ## Layout
 
-The pictures of the drawn cells come from `make pictures`.
+The pictures of the drawn cells come from `make pictures`, and `danmir` is the assembled IP.
 
-| `drccm` | `pmirror` |
-|---|---|
-| ![drccm](drccm.png) | ![pmirror](pmirror.png) |
+| `drccm` | `pmirror` | `ibias` | `bias` | `danmir` |
+|---|---|---|---|---|
+| ![drccm](drccm.png) | ![pmirror](pmirror.png) | ![ibias](ibias.png) | ![bias](bias.png) | ![danmir](danmir.png) |
