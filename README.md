@@ -137,9 +137,10 @@ the five corners leave out: ss at 3.6 V and -40 C, ff at 3.0 V and 105 C, and
 ff and ss transistors against wcs and bcs passives at 3.3 V and 27 C
 (`make crossings`, configuration `corners/crossings.toml`, outside CI). Every
 row was met there, on the schematic in `records/crossings-schematic.txt` and
-in `records/crossings.txt` with `drccm` and `pmirror` extracted and `ibias`
-and `bias` still schematic. The crossings have not been run again since
-`ibias` and `bias` were drawn.
+on the extracted IP, every leaf drawn and the track loads in, in
+`records/crossings.txt`. The worst crossing figures there are 94.8 to 105.5
+for the gain as mean -3 and +3 sigma and 66.9 degrees of phase margin, both
+at ss_3v6_cold.
 
 ## Model
 
