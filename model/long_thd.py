@@ -40,7 +40,7 @@ def fitted_table(corner, folder):
     except subprocess.TimeoutExpired:
         raise flow.FlowError(f"the model fit ran past {flow.NGSPICE_TIMEOUT} s") from None
     for line in result.stdout.splitlines():
-        if line.startswith(("model ", "row model")):
+        if line.startswith(("model ", "row model", "Not a sign-off")):
             print(f"# {line}")
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
@@ -78,8 +78,7 @@ def main():
     print("$ make long-thd")
     table = fitted_table(args.corner, folder)
     print(f"# model figures: danmir_model with the table fitted at corner {args.corner} from the "
-          "transistor runs of the model bench (drccm and pmirror extracted, ibias and bias from "
-          "their schematics)")
+          "transistor runs of the model bench, on the netlists that signoff's last line above names")
     print(f"# {PERIODS} periods after {SKIP} settling periods, {STEPS_PER_PERIOD} model steps a "
           "period, THD over harmonics 2 to 10")
     print("level_a peak_a freq_hz periods thd_db status")

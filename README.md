@@ -117,6 +117,9 @@ with the ports that they serve, and `pmirror` above. Straight Metal3 and Metal4
 tracks, named in the script, join `x`, `sense`, `reg` with `g4`, and `vcp`,
 Metal2 straps join the supply rings, and a substrate tie ring closes the IP.
 Each pin (`in`, `out`, `iref`, `vdd`, `vss`) has one label at the outer edge.
+The leaves take 4763 um2 of the 8760 um2. The rest is the channels of the
+tracks, the tie ring, and the space that the column of `ibias` and `bias`
+leaves beside `drccm` and under `pmirror`.
 `make layout` also measures the latch-up tie distance (LU.b) and the
 wide-line spaces on every written GDS, the whole IP included, and stops when
 either rule is broken. The pictures below come from `make pictures`.
@@ -149,7 +152,7 @@ for Icarus (`-g2012`). Its output current is A(i) i through one pole p(i),
 both taken at the instantaneous photocurrent i, plus k2 (i - Idc)^2. It reads
 A and p at 20 rows from 20 nA to 2 uA, Idc and k2 from a table that
 `model/fit.py` writes. The `model` bench of `signoff/danmir.toml` makes that
-table at each corner from the extracted core: a DC sweep for A, AC runs at 13
+table at each corner from the extracted IP: a DC sweep for A, AC runs at 13
 currents for p (the -3 dB frequency of each), and the 1 uA plus 0.8 uA peak
 sine at 10 kHz for k2, fitted by least squares to what A and p leave
 unexplained. It then runs the model's own bench (`model/danmir_model_tb.sv`)
@@ -202,7 +205,7 @@ The project needs these tools on the machine:
 | `make test` | the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN |
 | `make crossings` | the short benches at the crossing corners, recorded in `records/crossings.txt` |
-| `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted core and prints its gain, bandwidth and THD beside the transistors' |
+| `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
 | `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
 | `make datasheet` | `doc/datasheet.md`, its plots and the results table above, from the last `signoff run signoff/danmir.toml` |
 
