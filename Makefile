@@ -4,14 +4,19 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CORNER ?= tt
+CELL ?= drccm
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := drccm pmirror ibias bias
+CELLS2 := pdrccm nmirror nibias
 LAYOUTS := $(CELLS) danmir
 BENCHES := gain transfer ac thd noise loop step startup
+BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
+  crosstalk nmirror_ratio
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
+SHORT_BENCHES2 := gain_p ac_p loop_p step_p startup_p difference common_mode crosstalk
 LONG_THD_CORNERS := tt ss
 
 .PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings model long-thd datasheet clean
@@ -27,7 +32,8 @@ build/packages.stamp: requirements.txt
 	@touch $@
 
 # leaf netlists from xschem
-netlists: $(CELLS:%=build/xschem/%.spice) build/leaves.spice build/danmir_top.spice
+netlists: $(CELLS:%=build/xschem/%.spice) $(CELLS2:%=build/xschem/%.spice) build/leaves.spice \
+  build/leaves2.spice build/danmir_top.spice
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -36,6 +42,10 @@ build/xschem/%.spice: cells/%.sch
 
 # the same cells with their .subckt lines restored, for plain ngspice runs
 build/leaves.spice: $(CELLS:%=build/xschem/%.spice)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
+
+# the leaves of the second channel, the same way
+build/leaves2.spice: $(CELLS2:%=build/xschem/%.spice)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
 
 # the whole IP for its LVS: the leaves, danmir_core and danmir, with no wire loads
@@ -70,25 +80,34 @@ wires: netlists layout
 	$(PYTHON) scripts/wires.py --extracted build/extracted --out netlist/wires.spice \
 	  --run "make wires (signoff extract of danmir in signoff/danmir_top.toml and of its leaves in signoff/danmir.toml)"
 
-# every bench once at one corner, through the sign-off tool's own runner
+# every bench of danmir and danmir2 once at one corner, through the sign-off
+# tool's own runner
 characterise: netlists layout
 	@mkdir -p build/char
-	@for bench in $(BENCHES); do \
+	@{ for bench in $(BENCHES); do \
 	  signoff sim signoff/danmir.toml $$bench --corner $(CORNER) || exit 1; \
-	done 2>&1 | tee build/char/$(CORNER).txt
+	done; \
+	for bench in $(BENCHES2); do \
+	  signoff sim signoff/danmir2.toml $$bench --corner $(CORNER) || exit 1; \
+	done; } 2>&1 | tee build/char/$(CORNER).txt
 
 # short benches at the crossings of the specification's ranges, recorded with
 # every run's exit code, failures included
 crossings: netlists layout
-	@{ echo "$$ make crossings"; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(SHORT_BENCHES); do \
-	    echo "$$ signoff sim corners/crossings.toml $$bench --corner $$corner"; \
-	    signoff sim corners/crossings.toml $$bench --corner $$corner; \
-	    echo "exit $$?"; \
-	  done; \
-	done; } 2>&1 | tee records/crossings.txt
-	@! grep -q '^exit [1-9]' records/crossings.txt
+	@$(call crossing_runs,corners/crossings.toml,$(SHORT_BENCHES)) | tee records/crossings.txt
+	@$(call crossing_runs,corners/crossings2.toml,$(SHORT_BENCHES2)) | tee records/crossings2.txt
+	@! grep -q '^exit [1-9]' records/crossings.txt records/crossings2.txt
+
+define crossing_runs
+{ echo "$$ make crossings"; \
+for corner in $(CROSSINGS); do \
+  for bench in $(2); do \
+    echo "$$ signoff sim $(1) $$bench --corner $$corner"; \
+    signoff sim $(1) $$bench --corner $$corner; \
+    echo "exit $$?"; \
+  done; \
+done; } 2>&1
+endef
 
 # danmir_model fitted at one corner from the extracted core, beside its transistors
 model: netlists layout
@@ -101,13 +120,14 @@ long-thd: netlists layout
 	  cat records/long-thd-$$corner.txt; \
 	done; exit $$status
 
-# the datasheet and the README's results table, from the last full sign-off
-# run of signoff/danmir.toml and the records
+# the datasheet and the README's results tables, from the last full sign-off
+# runs of signoff/danmir.toml and signoff/danmir2.toml and the records
 datasheet: | packages
-	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md
+	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md \
+	  --run2 build/signoff/danmir2 --config2 signoff/danmir2.toml
 
 cf-sweep: netlists | packages
-	$(PYTHON) scripts/cf_sweep.py --corner $(CORNER)
+	$(PYTHON) scripts/cf_sweep.py --cell $(CELL) --corner $(CORNER)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests

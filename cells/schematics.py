@@ -73,6 +73,54 @@ DEVICES = {
         Group("NB5", NMOS, "0.3u", "10u", [("NB5", "imin", "nb", "vss", "vss")],
               "W/L 1/200 of NB1: Imin about 3.5 nA\nkeeps the loop alive at zero input"),
     ],
+    "pdrccm": [
+        Group("M1", PMOS, "6u", "2u", [
+            ("M1a", "m1a", "inp", "vdd", "vdd"),
+            ("M1b", "inp", "inp", "m1a", "vdd"),
+            ("M1c", "m1c", "inp", "vdd", "vdd"),
+            ("M1d", "inp", "inp", "m1c", "vdd"),
+        ], "four units in series-parallel, W/L of one unit\nat four times its area for a closer 1:10 match"),
+        Group("M2", PMOS, "6u", "2u", array("M2", 10, "yp", "inp", "vdd", "vdd"),
+              "ten units of 12 um2, ratio 1:10 to M1"),
+        Group("M4", PMOS, "3u", "1u", array("M4", 10, "xp", "g4p", "yp", "vdd"),
+              "cascode at the current density of M2"),
+        Group("M3", PMOS, "3u", "1u", array("M3", 2, "regp", "yp", "vdd", "vdd"),
+              "regulator at the density of M1\nwhen IB = 2 Ip"),
+        Group("M5", PMOS, "3u", "1u", array("M5", 2, "sensep", "inp", "vdd", "vdd"),
+              "1 + wN = 2 times the W/L of M1"),
+        Group("Mdummy", PMOS, "6u", "2u", array("Mdummy", 2, "vdd", "vdd", "vdd", "vdd"),
+              "complete the 4 x 4 array\nwith M1 and M2"),
+    ],
+    "nmirror": [
+        Group("Q1", NMOS, "39u", "2.6u", [("Q1", "q1d", "xp", "vss", "vss")],
+              "W/L 15 keeps Q2 and Q4 saturated\nwith outn at 0.55 V"),
+        Group("Q3", NMOS, "39u", "2.6u", [("Q3", "xp", "vcn", "q1d", "vss")],
+              "cascode of Q1, same unit"),
+        Group("Q2", NMOS, "39u", "2.6u", array("Q2", 10, "q2d", "xp", "vss", "vss"),
+              "ten units of 100 um2,\nfor NMOS matching near that of pmirror"),
+        Group("Q4", NMOS, "39u", "2.6u", array("Q4", 10, "outn", "vcn", "q2d", "vss"),
+              "cascode of Q2, same unit"),
+        Group("Qdummy", NMOS, "39u", "2.6u", [("Qdummy", "vss", "vss", "vss", "vss")],
+              "one of the end dummies\nof the Q2 row around Q1"),
+    ],
+    "nibias": [
+        Group("PV, PI", PMOS, "1u", "5u", [
+            ("PV", "vcn", "vcp", "vdd", "vdd"),
+            ("PI", "nim", "vcp", "vdd", "vdd"),
+        ], "copies of PB1 in bias,\nabout 1 uA each"),
+        Group("NV", NMOS, "1u", "8u", [("NV", "vcn", "vcn", "vss", "vss")],
+              "W/L 1/8 at 1 uA: vcn leaves Q2 and Q4 both\nsaturated with outn at 0.55 V"),
+        Group("NI", NMOS, "12u", "2u", [("NI", "nim", "nim", "vss", "vss")],
+              "W/L 6, so that NIm\ncan be 1/200 of it"),
+        Group("NIm", NMOS, "0.3u", "10u", [("NIm", "regp", "nim", "vss", "vss")],
+              "1/200 of NI: Iminp of a few nA\nkeeps the loop alive at zero input"),
+        Group("NA, NB, NC, ND", NMOS, "7.8u", "2.6u", [
+            ("NB", "sensep", "vcn", "nad", "vss"),
+            ("NA", "nad", "sensep", "vss", "vss"),
+            ("ND", "regp", "vcn", "ncd", "vss"),
+            ("NC", "ncd", "sensep", "vss", "vss"),
+        ], "one fifth of the W/L of a Q unit, so IB = 2 Ip\nruns at the density of Q1 and shares vcn"),
+    ],
 }
 
 # ports in the order of the .subckt line
@@ -83,6 +131,11 @@ PORTS = {
     "ibias": [("sense", "ipin"), ("reg", "opin"), ("vcp", "ipin"), ("vdd", "iopin")],
     "bias": [("iref", "ipin"), ("vcp", "opin"), ("imin", "opin"), ("vdd", "iopin"),
              ("vss", "iopin")],
+    "pdrccm": [("inp", "ipin"), ("xp", "opin"), ("regp", "opin"), ("g4p", "ipin"),
+               ("sensep", "opin"), ("vdd", "iopin")],
+    "nmirror": [("xp", "ipin"), ("outn", "opin"), ("vcn", "ipin"), ("vss", "iopin")],
+    "nibias": [("sensep", "ipin"), ("regp", "opin"), ("vcp", "ipin"), ("vcn", "opin"),
+               ("vdd", "iopin"), ("vss", "iopin")],
 }
 
 # drawing: bands top to bottom, blocks left to right, each block a stack of unit rows
@@ -101,6 +154,18 @@ LAYOUT = {
     ],
     "bias": [
         [[["NB2"], ["NB1"]], [["NB3"], ["NB4"]], [["PB1"]], [["NB5"]]],
+    ],
+    "pdrccm": [
+        [[names("M2", 10), names("M4", 10)]],
+        [[["M1a", "M1c"], ["M1b", "M1d"]], [names("M3", 2)], [names("M5", 2)],
+         [names("Mdummy", 2)]],
+    ],
+    "nmirror": [
+        [[["Q3"], ["Q1"]], [["Qdummy"]]],
+        [[names("Q4", 10), names("Q2", 10)]],
+    ],
+    "nibias": [
+        [[["PV", "PI"], ["NV", "NI"]], [["NIm"]], [["NB", "ND"], ["NA", "NC"]]],
     ],
 }
 

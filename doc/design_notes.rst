@@ -280,3 +280,87 @@ signoff/danmir.toml`` hardly moved from those of the drawn core alone: the
 lowest phase margin went from 67.0 to 66.7 degrees (ff_cold, 2 uA), the
 lowest bandwidth from 1113 kHz to 1112 kHz (ss_hot), and the gain at ff_cold
 from 94.54 to 105.64 to 94.54 to 105.65 as mean -3 and +3 sigma.
+
+Second channel
+--------------
+
+The figures of this part are from ``signoff sim signoff/danmir2.toml`` and
+``signoff run signoff/danmir2.toml``, with the leaves of ``danmir`` extracted
+and ``pdrccm``, ``nmirror`` and ``nibias`` on the schematic, unless a scratch
+deck is named.
+
+No 1/200 copy of the vcn diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan took Iminp as a 1/200 copy of the NMOS diode that makes ``vcn``.
+That diode must sit about one VGS of Q1 at 20 uA plus a saturation voltage
+above vss, so it runs at about 8 uA per square (1u/8u at 1 uA). A copy at
+1/200 of that W/L would be 1/1600, and the longest and narrowest single
+device, 0.3u/10u, still carries about 150 nA at that gate voltage. Stacking
+a W/L 6 diode under the ``vcn`` device, so that Iminp could copy the lower
+one, put ``vcn`` at 1.37 V at tt and pushed Q3 out of saturation (scratch
+operating-point deck of ``nmirror`` with an ideal 0.2 uA to 20 uA input).
+
+Cause: one diode cannot set both a high gate voltage for the cascodes and a
+low current density for a 1/200 copy.
+
+Fix: ``nibias`` copies PB1 twice. PV feeds NV, which makes ``vcn``. PI feeds
+NI, a W/L 6 diode like NB1 of ``bias``, and NIm (0.3u/10u) is its 1/200 copy
+that sinks Iminp from ``regp``. The second branch costs about 1 uA, and the
+quiescent current of ``danmir2`` is 4.10 uA at tt (``quiescent_2``).
+
+Q2 out of saturation at 2 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With NV at 1u/6u, ``vcn`` sat at 0.965 V at tt, and Q2 ran 12 mV under its
+saturation voltage at 2 uA (18 mV at ss_hot), while Q4 kept 156 mV at
+ss_hot (``gain_p`` with ``--at ip=2u``). The gain held, because Q1 runs at
+the same VDS, but the headroom of ``outn`` was all on Q4.
+
+Cause: ``vcn`` was too low for the VGS of Q1 at 20 uA.
+
+Fix: NV is 1u/8u, which puts ``vcn`` at 1.02 V at tt. The margins at 2 uA
+are now 34 mV to 40 mV for Q2 and 101 mV (ss_hot, wcs load) to 291 mV for
+Q4 (``transfer_p``), and 110 mV and 298 mV or more at 1 uA (``gain_p``).
+Below 2 uA, Q3 runs near the edge of saturation at the hot corners, which
+costs up to about 0.7 % of stage 2 ratio at 0.2 uA into ``xp`` (the scratch
+deck above, with Q units of three fingers); ``function_p`` reads 99.37 to 99.94 at every level.
+
+Operating point of danmir2 at 0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full run failed ``gain_p`` at ff_cold with -16.9 as mean -3 sigma:
+four of the 30 mismatch samples read a gain near zero, with ``inp`` at
+-0.78 V. Their logs show that the DC operating point did not converge and
+that ngspice fell back to a transient one, which takes the supply at the
+time-zero value of the power-up ramp of the fixture, 0 V.
+
+The first two fixes did not hold. ``itl1=1000`` cleared ff_cold, but five
+samples still failed at ss, 3.6 V, -40 C in ``make crossings``. With a
+``.nodeset`` of the nodes of the second channel near their working point as
+well, three failed there and one at ss.
+
+Cause: the first channel, not the second. These benches held ``in`` at zero
+input, where N1 carries nothing but leakage and the first loop runs on Imin
+alone. ``common_mode``, with both inputs at 1 uA, never fell back at any
+corner or crossing.
+
+Fix: the benches of the second channel hold ``in`` at 1 uA, as in use, with
+the default options. No sample of ``gain_p`` falls back at the five corners
+and the four crossings. ``startup_p`` keeps both inputs at zero, since it
+measures the quiescent current, and is a transient. The quiet state of
+``outn`` in ``crosstalk`` has ``in`` at zero too, without mismatch, and it
+converges at every corner. A sample that fell back would still fail its row,
+because every node sits near 0 V.
+
+Open observations of the second channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The series M1 against single M2 units leaves a construction error of
+  -0.55 % at tt (``eps_raw`` of ``records/cf-sweep-pdrccm-tt.txt``), of the
+  opposite sign to that of ``drccm``. The pin ratio of the second channel
+  is 99.49 at tt, against 100.75 for the first (``gain_p`` and ``gain``), so the joined output at
+  1 uA on both inputs sits about 1.4 uA above zero at tt before mismatch.
+* The crosstalk is measured from settled operating points. The channels
+  share only the gate voltage ``vcp`` and an ideal supply in the benches,
+  so it reads under 0.001 %.

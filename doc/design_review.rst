@@ -5,14 +5,14 @@ The plan was reviewed before any circuit existed, by reviewers who had only
 the specification and the plan. They worked concrete cases by hand from the
 kit's model files and ran no simulation. A second reading of the plan later
 added the case on the regulator ratio (row 9), and a review of the plan for
-the whole IP drawn and the complementary channel added rows 12 and 13 (rows
-10 and 11 concern the complementary channel, which is not built yet). The
+the whole IP drawn and the complementary channel added rows 10 to 13. The
 table keeps each finding, how serious it was, what we changed, and the test
 or run that now covers it. Where a run names the extracted IP, every leaf
 (``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
 extracted layout, with the track loads between the leaves from
-``netlist/wires.spice``. Every other run is on the schematic (xschem leaves,
-estimated wire loads).
+``netlist/wires.spice``. The runs of ``signoff/danmir2.toml`` hold those
+four leaves the same way and ``pdrccm``, ``nmirror`` and ``nibias`` from
+their schematics, with the estimated wire loads of ``danmir2_core``.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,12 @@ estimated wire loads).
        about ninefold over the sine, so the current lost into Cin gives
        -47 dB to -50 dB, not the -60 dB of the shunt.
      - minor
-     - THD is budgeted from the input pole. The model (not built yet) will
-       evaluate its pole at the instantaneous current.
-     - ``thd`` at every corner: -48.6 dB at tt, -47.2 dB at ss. The model
-       spectra are pending with the model.
+     - THD is budgeted from the input pole. The model evaluates its pole
+       at the instantaneous current.
+     - ``thd`` at every corner on the extracted IP: -48.6 dB at tt,
+       -47.2 dB at ss. The model's long spectra (``make long-thd``) give
+       -49.1 dB at tt and -47.5 dB at ss for the same sine
+       (``records/long-thd-tt.txt`` and ``records/long-thd-ss.txt``).
    * - 8
      - Impact ionisation in N4 at 3.6 V, 105 C and 20 nA adds about 0.4 %
        of its current.
@@ -121,6 +123,37 @@ estimated wire loads).
        ``signoff/danmir.toml``: V(y) - V(in) within 10 mV at 1 uA at every
        corner (1.5 mV to 7.6 mV on the extracted IP). With one N5 unit
        (wN = 0) it reads -35 mV to -40 mV on the schematic.
+   * - 10
+     - The bench photodiode at ``inp`` was returned to vss. ``inp`` sits at
+       vdd - VSG(M1), 2.0 V to 3.0 V, so its shunt added 20 nA to 30 nA to
+       the current of M1: the mean of ``gain_p`` moved by about +3 % at
+       ff, ``common_mode`` took about -3.5 uA of offset, and with ``inp``
+       idle ``outn`` sank 2 uA to 3 uA.
+     - serious
+     - The bench photodiode at ``inp`` is the mirror of the one at ``in``,
+       returned to vdd, so its shunt sees VSG(M1) and takes current from
+       the pin as the first one does. The README and the datasheet state
+       what a photodiode reverse-biased to vss adds at ``outn``.
+     - ``signoff run signoff/danmir2.toml``: ``gain_p`` prints V(inp) (2.11 V
+       at ss to 2.96 V at ff) and the shunt current (6.4 nA to 8.9 nA at
+       1 uA). ``common_mode`` is -4.6 uA to 8.1 uA as mean -3 and +3 sigma
+       at ff_cold, its worst corner, and ``function_p`` reads 99.37 to
+       99.94 at every level and corner.
+   * - 11
+     - NMOS output units of ``nmirror`` sized like the P units of
+       ``pmirror`` (40 um2, W/L 10) give a stage 2 sigma of about 1.6 %,
+       since NMOS threshold mismatch is 1.56 times the PMOS figure and its
+       gm/I higher. The channel sigma of 2.2 % would take 6.6 % at 3 sigma
+       before any mean error.
+     - serious
+     - Q units of 39u/2.6u (100 um2, W/L 15), M units of 6u/2u (12 um2),
+       and the ``xp`` pole of Q1 and ten Q2 units kept well above the input
+       pole.
+     - ``stage2_sigma_p`` in ``signoff run signoff/danmir2.toml``: the
+       ``nmirror`` ratio alone has a sigma of 0.93 % at ss (30 samples).
+       ``gain_p`` is 94.3 to 103.1 as mean -3 and +3 sigma at ff_cold, its
+       worst corner, and ``bandwidth_p`` is at least 946 kHz (ss_hot), all
+       with the new leaves on the schematic.
    * - 12
      - The order of work could break what was signed off. Drawing ``bias``
        and assembling a five-pin ``danmir``, then giving ``bias`` new ports
@@ -130,8 +163,9 @@ estimated wire loads).
        schematic and stop the planted faults from applying.
      - serious
      - ``bias`` keeps its five ports and ``danmir`` its five pins. The
-       complementary channel will be a second IP, ``danmir2``, which takes
-       only ``vcp`` from ``bias`` and has a configuration of its own.
+       complementary channel is a second IP, ``danmir2``, which takes only
+       ``vcp`` from ``bias`` and has a configuration of its own,
+       ``signoff/danmir2.toml``, which ends in ``SIGNOFF PASS``.
      - ``signoff run`` on ``signoff/bias.toml`` (DRC, LVS, extraction and
        Imin of 3.5 nA to 6.8 nA at ss to ff), on ``signoff/danmir_top.toml``
        (DRC and LVS of the whole IP, settling of the extracted IP after the

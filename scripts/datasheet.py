@@ -23,6 +23,8 @@ from meas.wrdata import MeasError, read  # noqa: E402
 WRITTEN_BY = "<!-- Written by make datasheet from scripts/datasheet.py. Edit the script, not this {}. -->"
 BEGIN = "<!-- results: written by make datasheet -->"
 END = "<!-- end of results -->"
+BEGIN2 = "<!-- results of danmir2: written by make datasheet -->"
+END2 = "<!-- end of results of danmir2 -->"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 LONG_THD_HEADER = ["level_a", "peak_a", "freq_hz", "periods", "thd_db", "status"]
 
@@ -30,6 +32,7 @@ LONG_THD_HEADER = ["level_a", "peak_a", "freq_hz", "periods", "thd_db", "status"
 JUDGED = re.compile(r"(?P<value>-?\d[\d.]*(?:e[-+]?\d+)?) (?:(?P<unit>[^()]*) )?\([^()]*\) at (?P<where>[^;]+)(; .*)?")
 STRETCH = re.compile(r"stretch row (?P<name>\S+), (?P<status>met|missed|measured)(?: on the schematic)?: (?P<text>.*)")
 
+CURVES2 = {"step": ("step_p", "step.txt", ["time", "iout"])}
 CURVES = {
     "dc": ("model", "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"]),
     "ac": ("ac", "ac.txt", ["frequency", "gain"]),
@@ -73,6 +76,35 @@ that sources the output. `ibias` and `bias` derive the bias of both from the ref
 | output load | 2 kOhm (rppd) and 0.5 pF, returned to 1.0 V |
 | reference current into `iref` | 1 uA |"""
 
+DESCRIPTION2 = """\
+## danmir2, the complementary channel
+
+`danmir2` is `danmir` with a second channel beside it, the mirror image of the first, for a pair of photodiodes.
+`inp` sources the current of the second photodiode and `outn` sinks 100 times that current. With the two outputs
+joined, the load carries 100 (I(in) - I(inp)), so a monitor photodiode at `in` and a blind or reference photodiode
+at `inp` cancel their common part. Either channel also works alone. The second channel is `pdrccm`, a regulated
+PMOS mirror of 1:10, followed by `nmirror`, a wide-swing NMOS cascode mirror of 1:10. `nibias` makes the cascode
+bias `vcn` and the regulator bias of `pdrccm` from `vcp` of `bias`. The channels share only `vcp` and the supplies.
+
+```
+   vdd --+--------------------+--------------------------+
+         |                    |                          |
+   inp <-+ pdrccm  M1 (2x2) : M2 (10), M4 cascode        |
+ (Ip out)|         M3 regulator, M5 sense                |
+         +---- xp (10 Ip) ----+--------------+           |
+               regp, g4p      | sensep       |      +----+----+
+                 |         +--+---------+    +----->| nmirror |---> outn
+                 +---------+  nibias    |-- vcn --->| Q1..Q4  |  sinks 100 Ip
+                           | (from vcp) |           +---------+
+                           +------------+
+```
+
+| Pin | Direction | Use |
+|---|---|---|
+| `in`, `out`, `iref`, `vdd`, `vss` | | as in `danmir` |
+| `inp` | input | sources the current of the second photodiode, and sits at the VSG of the input device under `vdd` |
+| `outn` | output | sinks 100 times the current out of `inp` |"""
+
 
 class DatasheetError(Exception):
     pass
@@ -97,7 +129,7 @@ def load_config(path):
         limits = [tomllib.loads(read_text(name)) for name in limits_paths]
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} or the limits it includes: {error}") from None
-    corners = [corner for part in limits for corner in part.get("corner", [])]
+    corners = [corner for part in limits + [config] for corner in part.get("corner", [])]
     rows = [dict(row, own=False) for part in limits for row in part.get("spec", [])]
     rows += [dict(row, own=True) for row in config.get("spec", [])]
     if "tt" not in [corner.get("name") for corner in corners] or not rows:
@@ -160,9 +192,9 @@ def read_typical(path):
     return typical
 
 
-def read_curves(spec_dir, corners):
+def read_curves(spec_dir, corners, wanted=CURVES):
     curves = {}
-    for name, (bench, file, columns) in CURVES.items():
+    for name, (bench, file, columns) in wanted.items():
         for corner in corners:
             path = spec_dir / bench / corner / file
             try:
@@ -360,8 +392,12 @@ def views_text(config):
     else:
         text = (f"{and_list(drawn)} are drawn, and every bench simulates their extracted netlists with "
                 f"{and_list(schematic)} from their schematics.")
-    return (text + " The model rows are figures of the real-number model, fitted from the same netlists. "
-            "The areas are the bounding boxes of the drawn layout.")
+    figures = [row["figure"] for row in config["rows"]]
+    if any(figure.startswith("model.") for figure in figures):
+        text += " The model rows are figures of the real-number model, fitted from the same netlists."
+    if any(figure.endswith(".area_um2") for figure in figures):
+        text += " The areas are the bounding boxes of the drawn layout."
+    return text
 
 
 def long_thd_text(records, corners, limit):
@@ -444,17 +480,42 @@ def datasheet(config, verdict, judged, typical, model, peaks, records, pictures,
     return "\n\n".join(parts) + "\n"
 
 
-def replace_block(text, block, path):
-    between = re.compile(f"(?<=^{re.escape(BEGIN)}\n).*?(?=^{re.escape(END)}$)", re.DOTALL | re.MULTILINE)
-    if len(between.findall(text)) != 1 or text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise DatasheetError(f"{path}: needs one line {BEGIN!r} and after it one line {END!r}")
+def second_channel(config, verdict, judged, typical, vinp, run):
+    command = f"signoff run {config['path']}"
+    view = view_of(config)
+    low, high = min(vinp.values()), max(vinp.values())
+    return "\n\n".join([
+        DESCRIPTION2,
+        "The benches return the second photodiode to `vdd`, the mirror of the first, so that its 100 MOhm shunt "
+        "sees the VSG of the input device as the first one sees its VGS, and takes current from the pin as the "
+        "first one does. A photodiode at `inp` that is reverse-biased to `vss` instead adds V(inp)/100 MOhm to the "
+        f"current out of `inp`. With V(inp) of {low:.2f} V to {high:.2f} V at 1 uA over the corners (`vinp` of the "
+        f"`gain_p` bench in `{command}`, {view}), that is {low * 10:.0f} nA to {high * 10:.0f} nA, and "
+        f"{low:.2f} uA to {high:.2f} uA more current sunk at `outn`.",
+        "### Results of danmir2",
+        f"Every figure below comes from one run of `{command}`, whose files are in `{run}`, at the five corners of "
+        f"`danmir`. The run ended in `SIGNOFF {verdict}`." + " Only `SIGNOFF PASS` is signed off." * (verdict != "PASS"),
+        views_text(config) + " Every row is the project's own.",
+        results_table(config, judged, typical),
+        "The step response of `outn` for a step from 0.1 uA to 1 uA at `inp` at 40 us comes from the `step_p` bench "
+        f"(`spec/step_p/CORNER/step.txt` of the same run, {view}).",
+        "![step response of the second channel](step_p.png)",
+    ])
+
+
+def replace_block(text, block, path, begin=BEGIN, end=END):
+    between = re.compile(f"(?<=^{re.escape(begin)}\n).*?(?=^{re.escape(end)}$)", re.DOTALL | re.MULTILINE)
+    if len(between.findall(text)) != 1 or text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{path}: needs one line {begin!r} and after it one line {end!r}")
     return between.sub(lambda _: block, text)
 
 
-def generate(run, records, doc, readme, config):
+def generate(run, records, doc, readme, config, run2=None, config2=None):
     run, doc, readme = Path(run), Path(doc), Path(readme)
     config = load_config(config)
     corners = [corner["name"] for corner in config["corners"]]
+    if (run2 is None) != (config2 is None):
+        raise DatasheetError("the run and the configuration of danmir2 go together")
 
     # every input is read before anything is written
     verdict, judged = read_report(run / "report.json", config)
@@ -474,9 +535,27 @@ def generate(run, records, doc, readme, config):
              f"`SIGNOFF {verdict}`.\n\n{results_table(config, judged, typical)}\n\n")
     readme_text = replace_block(read_text(readme), block, readme)
 
+    # the second channel, where its run is given
+    text = datasheet(config, verdict, judged, typical, model, peaks, long_thd, pictures, run)
+    extra = {}
+    if config2 is not None:
+        run2, config2 = Path(run2), load_config(config2)
+        corners2 = [corner["name"] for corner in config2["corners"]]
+        verdict2, judged2 = read_report(run2 / "report.json", config2)
+        typical2 = read_typical(run2 / "spec" / "values.csv")
+        curves2 = read_curves(run2 / "spec", corners2, CURVES2)
+        vinp = {corner: read_log_figures(run2 / "spec/gain_p" / corner / "run.log", ["vinp"])["vinp"]
+                for corner in corners2}
+        text += "\n" + second_channel(config2, verdict2, judged2, typical2, vinp, run2) + "\n"
+        block2 = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config2['path']}` in `{run2}` ended in "
+                  f"`SIGNOFF {verdict2}`.\n\n{results_table(config2, judged2, typical2)}\n\n")
+        readme_text = replace_block(readme_text, block2, readme, BEGIN2, END2)
+        title2 = f"signoff run {config2['path']}, {view_of(config2).replace('`', '')}"
+        extra[doc / "step_p.png"] = plot_step(curves2, corners2, title2)
+
     title = f"signoff run {config['path']}, {view_of(config).replace('`', '')}"
     files = {
-        doc / "datasheet.md": datasheet(config, verdict, judged, typical, model, peaks, long_thd, pictures, run),
+        doc / "datasheet.md": text,
         readme: readme_text,
         doc / "gain.png": plot_gain(curves, corners, title),
         doc / "ac.png": plot_spectrum(curves, corners, title, "ac", "|Iout / Ipd| (A/A)",
@@ -484,6 +563,7 @@ def generate(run, records, doc, readme, config):
         doc / "step.png": plot_step(curves, corners, title),
         doc / "noise.png": plot_spectrum(curves, corners, title, "noise", "input noise (pA/sqrt(Hz))", 1e12),
     }
+    files |= extra
     if long_thd:
         files[doc / "thd.png"] = plot_thd(long_thd, limit_of(config["rows"], "thd.thd_db", "max"))
     for path, content in files.items():
@@ -501,6 +581,8 @@ def main():
     parser.add_argument("--doc", required=True, help="folder of the datasheet, its plots and the layout pictures")
     parser.add_argument("--readme", required=True, help="README whose results block is rewritten")
     parser.add_argument("--config", default="signoff/danmir.toml", help="signoff configuration of the run")
+    parser.add_argument("--run2", help="folder of the last signoff run of danmir2")
+    parser.add_argument("--config2", help="signoff configuration of that run")
     try:
         written = generate(**vars(parser.parse_args()))
     except DatasheetError as error:

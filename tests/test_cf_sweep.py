@@ -56,3 +56,46 @@ def test_n2_off_node_y_fails():
 def test_unknown_corner_fails():
     with pytest.raises(cf_sweep.SweepError, match="slow_nowhere"):
         cf_sweep.corner("slow_nowhere")
+
+
+M1 = ["XM1a m1a inp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1",
+      "XM1b inp inp m1a vdd sg13_hv_pmos w=6u l=2u ng=1 m=1",
+      "XM1c m1c inp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1",
+      "XM1d inp inp m1c vdd sg13_hv_pmos w=6u l=2u ng=1 m=1"]
+M2 = [f"XM2_{index} yp inp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1" for index in range(10)]
+M5 = [f"XM5_{index} sensep inp vdd vdd sg13_hv_pmos w=3u l=1u ng=1 m=1" for index in range(2)]
+REST_P = ["XM4_0 xp g4p yp vdd sg13_hv_pmos w=3u l=1u ng=1 m=1",
+          "XM3_0 regp yp vdd vdd sg13_hv_pmos w=3u l=1u ng=1 m=1"]
+
+
+def pdrccm(lines):
+    return "\n".join([".subckt pdrccm inp xp regp g4p sensep vdd", *lines, ".ends"])
+
+
+def test_m5_of_pdrccm_becomes_one_pmos_of_one_plus_wn_units():
+    variable, _ = cf_sweep.sweep_cells(pdrccm(M1 + M2 + REST_P + M5), "pdrccm")
+    assert variable.startswith(".subckt pdrccm_sweep inp xp regp g4p sensep vdd")
+    assert not re.search(r"(?m)^XM5_", variable)
+    devices = re.findall(r"(?m)^XM5 sensep inp vdd vdd sg13_hv_pmos w=\{\(1\+wn\)\*3u\} l=1u", variable)
+    assert len(devices) == 1
+    for line in M1 + M2 + REST_P:
+        assert line in variable
+
+
+def test_reference_of_pdrccm_forces_yp():
+    _, reference = cf_sweep.sweep_cells(pdrccm(M5 + REST_P + M2 + M1), "pdrccm")
+    lines = reference.split("\n")
+    assert lines[0] == ".subckt pdrccm_ref inp yf vdd" and lines[-1] == ".ends"
+    assert sorted(lines[1:-1]) == sorted(M1 + [line.replace(" yp ", " yf ", 1) for line in M2])
+
+
+def test_pdrccm_read_as_drccm_fails():
+    with pytest.raises(cf_sweep.SweepError, match="0 N1"):
+        cf_sweep.sweep_cells(pdrccm(M1 + M2 + REST_P + M5), "drccm")
+
+
+def test_m2_off_node_yp_fails():
+    moved = [M2[3].replace(" yp ", " xp ")] + M2[:3] + M2[4:]
+    with pytest.raises(cf_sweep.SweepError, match="node yp"):
+        cf_sweep.sweep_cells(pdrccm(M1 + moved + M5), "pdrccm")
+

@@ -200,3 +200,80 @@ def test_command_line_reports_on_stderr(project):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0 and result.stdout == ""
     assert "values.csv: no such file" in result.stderr
+
+
+# the second channel
+
+CONFIG2 = "tests/cases/datasheet/danmir2.toml"
+VIEW2 = "extracted, `pdrccm` from schematic"
+README2 = README + f"\n{datasheet.BEGIN2}\nold table of danmir2\n{datasheet.END2}\n"
+
+EXPECTED2 = {
+    "gain_p": ["92 to 108", "98.71", "97.25 (ss)", "A/A", VIEW2, "`gain_p`", "met"],
+    "regulation_p": ["-10 to 10", "-1.832", "-1.832 (tt)", "mV", VIEW2, "`gain_p`", "met"],
+    "stage2_sigma_p": ["<= 0.012, ss only", "", "0.009330 (ss, sigma/mean of 30 samples)", "", VIEW2,
+                       "`nmirror_ratio`", "met"],
+}
+
+
+@pytest.fixture
+def project2(project, tmp_path):
+    run2 = tmp_path / "run2"
+    (run2 / "spec").mkdir(parents=True)
+    shutil.copy(CASE / "report2.json", run2 / "report.json")
+    shutil.copy(CASE / "values2.csv", run2 / "spec/values.csv")
+    time = np.linspace(0, 50e-6, 501)
+    for corner, vinp in (("tt", 2.52), ("ss", 2.05)):
+        for bench in ("gain_p", "step_p"):
+            (run2 / "spec" / bench / corner).mkdir(parents=True)
+        (run2 / "spec/gain_p" / corner / "run.log").write_text(f"ai_p = 98.7\nvinp = {vinp}\n")
+        write_wrdata(run2 / "spec/step_p" / corner / "step.txt", ["time", "iout"],
+                     np.column_stack([time, np.where(time < 40e-6, 10e-6, 100e-6)]))
+    project["readme"].write_text(README2)
+    return project | {"run2": run2, "config2": CONFIG2}
+
+
+def results_after(project, marker):
+    text = project["readme"].read_text().split(marker, 1)[1]
+    rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| `")]
+    return {row[0][3:].split("`")[0]: row[1:-1] + [row[-1].rstrip(" |")] for row in rows}
+
+
+def test_second_channel_lands_in_its_own_block(project2):
+    generate(project2)
+    assert results_after(project2, datasheet.BEGIN2) == EXPECTED2
+    first = project2["readme"].read_text().split(datasheet.BEGIN2)[0]
+    assert "gain_p" not in first and "| `gain`" in first
+
+    text = (project2["doc"] / "datasheet.md").read_text()
+    assert "## danmir2, the complementary channel" in text
+    assert f"one run of `signoff run {CONFIG2}`" in text
+    assert "V(inp) of 2.05 V to 2.52 V at 1 uA" in text
+    assert "that is 20 nA to 25 nA, and 2.05 uA to 2.52 uA more current sunk at `outn`" in text
+    assert "The model rows" not in text.split("## danmir2")[1]
+    assert (project2["doc"] / "step_p.png").read_bytes().startswith(datasheet.PNG_SIGNATURE)
+
+
+def test_without_the_second_run_the_block_stays(project2):
+    generate(project2 | {"run2": None, "config2": None})
+    assert "old table of danmir2" in project2["readme"].read_text()
+    assert "danmir2" not in (project2["doc"] / "datasheet.md").read_text()
+
+
+BROKEN2 = {
+    "no second report": lambda paths: (paths["run2"] / "report.json").unlink(),
+    "second report of danmir": lambda paths: shutil.copy(CASE / "report.json", paths["run2"] / "report.json"),
+    "no vinp": lambda paths: (paths["run2"] / "spec/gain_p/ss/run.log").write_text("ai_p = 98.7\n"),
+    "no step curve": lambda paths: (paths["run2"] / "spec/step_p/tt/step.txt").unlink(),
+    "no second markers": lambda paths: paths["readme"].write_text(README),
+    "run without configuration": lambda paths: paths.update(config2=None),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN2)
+def test_broken_second_input_writes_nothing(project2, case):
+    BROKEN2[case](project2)
+    before = snapshot(project2)
+    with pytest.raises(datasheet.DatasheetError):
+        generate(project2)
+    assert snapshot(project2) == before

@@ -1,0 +1,29 @@
+* thd_p: 1 uA plus a 0.8 uA peak sine at 10 kHz into the second channel
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../netlist/danmir2.spice
+.include ../build/leaves.spice
+.include ../build/leaves2.spice
+.include fixture.spice
+.include fixture2.spice
+.include load_outn.spice
+.include ../netlist/wires.spice
+
+.param vdd=3.3
+Ipd 0 pd 1u
+Ipdp pdp vdd sin(1u 0.8u 10k)
+Xdut vdd 0 in out iref inp outn danmir2
+
+* the first two periods hold the power-up and are skipped by the FFT
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(voutn)
+tran 20n 600u 0 100n
+let iout = i(voutn)
+wrdata thd.txt iout
+.endc
+.end

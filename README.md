@@ -145,6 +145,15 @@ on the extracted IP, every leaf drawn and the track loads in, in
 for the gain as mean -3 and +3 sigma and 66.9 degrees of phase margin, both
 at ss_3v6_cold.
 
+The same target runs the short benches of `danmir2` (`gain_p`, `ac_p`,
+`loop_p`, `step_p`, `startup_p`, `difference`, `common_mode`, `crosstalk`)
+at those crossings, configuration `corners/crossings2.toml`, recorded in
+`records/crossings2.txt` with the leaves of `danmir` extracted and the new
+leaves on the schematic. Every row was met there. The worst figures are
+94.4 to 102.8 for `gain_p` and -4.2 uA to 8.0 uA for `common_mode` as mean
+-3 and +3 sigma (ss_3v6_cold), 966 kHz of bandwidth (ff_3v0_hot) and 75.7
+degrees of phase margin (ss_3v6_cold, 2 uA).
+
 ## Model
 
 `danmir_model` (`model/danmir_model.sv`) is a real-number SystemVerilog model
@@ -165,14 +174,105 @@ whose shunt loss is part of A at low current.
 level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
 (model figures, 64 periods a run).
 
+## danmir2, the complementary channel
+
+`danmir2` is a second IP for a pair of photodiodes: `danmir` as it is, with a
+second channel beside it that is its mirror image. `inp` sources the current
+of the second photodiode, and `outn` sinks 100 times that current. With the
+two outputs joined, the load carries 100 (I(in) - I(inp)), so a monitor
+photodiode at `in` and a blind or reference photodiode at `inp` cancel their
+common part. Either channel also works alone, with its own load.
+
+The second channel repeats the first with the device types exchanged.
+`pdrccm` is the regulated PMOS mirror of 1:10: M1 is four units of 6u/2u in
+series-parallel, M2 is ten units around it, M4 cascodes M2, and the regulator
+M3 holds the drain of M2 (node yp) at the VSD of M1. `nmirror` is a
+wide-swing NMOS cascode mirror of 1:10 with units of 39u/2.6u (100 um2), as
+large as they are because an NMOS of the same W/L as a `pmirror` unit would
+have 1.56 times its threshold mismatch and more gm/I. `nibias` copies PB1 of
+`bias` twice: once into the diode NV that makes the cascode bias `vcn`, and
+once into a W/L 6 diode whose 1/200 copy sinks the standing current Iminp
+from `regp`. Its cascoded NMOS mirror turns the current of M5 on `sensep`
+into the regulator bias. The channels share only `vcp` and the supplies.
+
+```
+   vdd --+--------------------+--------------------------+
+         |                    |                          |
+   inp <-+ pdrccm  M1 (2x2) : M2 (10), M4 cascode        |
+ (Ip out)|         M3 regulator, M5 sense                |
+         +---- xp (10 Ip) ----+--------------+           |
+               regp, g4p      | sensep       |      +----+----+
+                 |         +--+---------+    +----->| nmirror |---> outn
+                 +---------+  nibias    |-- vcn --->| Q1..Q4  |  sinks 100 Ip
+                           | (from vcp) |           +---------+
+                           +------------+
+```
+
+| Pin | Use |
+|---|---|
+| `in`, `out`, `iref`, `vdd`, `vss` | as in `danmir` |
+| `inp` | sources the second photodiode current, and sits at the VSG of M1 under `vdd` (2.11 V at ss to 2.96 V at ff, at 1 uA) |
+| `outn` | sinks 100 times the pin current (the benches hold it at 1.0 V through 2 kOhm, so 0.55 V to 1.0 V) |
+
+The benches return the second photodiode to `vdd`, the mirror of the first,
+so that its 100 MOhm shunt takes current from the pin as the first one does
+(6.4 nA to 8.9 nA at 1 uA, `ishunt_na` of `gain_p`). A photodiode at `inp`
+that is reverse-biased to `vss` instead adds V(inp)/100 MOhm to the current
+out of `inp`, 21 nA to 30 nA, so `outn` sinks 2.1 uA to 3.0 uA more, and the
+joined output of a pair with equal light reads that much below zero.
+
+The regulator ratio is wN = 1, two M5 units, from `make cf-sweep CELL=pdrccm
+CORNER=tt` (`records/cf-sweep-pdrccm-tt.txt`, run on the schematic). The
+three new leaves are not drawn yet, so every figure below holds `drccm`,
+`pmirror`, `ibias` and `bias` from their extracted layouts and `pdrccm`,
+`nmirror` and `nibias` from their schematics, with estimated wire loads in
+`danmir2_core`. All rows of `signoff/danmir2.toml` are the project's own, at
+the five corners of `danmir`. The benches of the second channel hold `in` at
+1 uA, as in use, except `startup_p`, which starts with both inputs at zero.
+
+<!-- results of danmir2: written by make datasheet -->
+<!-- Written by make datasheet from scripts/datasheet.py. Edit the script, not this table. -->
+
+The run of `signoff run signoff/danmir2.toml` in `build/signoff/danmir2` ended in `SIGNOFF PASS`.
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `gain_p`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 94.88 to 102.3 | 94.26 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
+| `regulation_p`: V(yp) - V(inp) at 1 uA: VSG of M3 against VSD of M1 at the built wN (own row) | -10 to 10 | -0.9172 | -1.832 (ff) | mV | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
+| `bandwidth_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1130 | 945.9 (ss_hot) | kHz | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `ac_p` | met |
+| `noise_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4698 | 0.4938 (ff) | nA rms | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `noise_p` | met |
+| `thd_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -48.14 | -46.40 (ss_hot) | dB | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `thd_p` | met |
+| `phase_margin_p`: phase margin of the pdrccm regulation loop from 20 nA to 2 uA (own row) | >= 45 | 76.46 to 82.41 | 75.33 (ff_cold iin=2u) | deg | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `loop_p` | met |
+| `settling_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 0.7951 | 0.9630 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `step_p` | met |
+| `startup_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 1.574 | 1.671 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
+| `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `transfer_p` | met |
+| `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `difference` | met |
+| `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.082 to 6.891 | 8.139 (ff_cold, 3sigma of 30 samples) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `common_mode` | met |
+| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0.00003380 to 0.0003335 | 0.0003596 (ss) | % | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `crosstalk` | met |
+| `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
+| `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009329 (ss, sigma/mean of 30 samples) |  | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `nmirror_ratio` | met |
+
+<!-- end of results of danmir2 -->
+
+The stage 2 ratio of `nmirror` alone has a sigma of 0.93 % at ss over 30
+samples (`stage2_sigma_p`), and the saturation margins of Q2 and Q4 at 2 uA,
+where `outn` sits lowest, are at least 34 mV and 101 mV (ss_hot, with the wcs
+load, `q2_margin_mv` and `q4_margin_mv` of `transfer_p`). The crosstalk is
+the settled change of one output, from operating points, when the other
+input goes from 0 to 2 uA: at most 0.00036 % from `inp` to `out` and
+0.00005 % from `in` to `outn`, because the channels share only a gate
+voltage and the supply.
+
 ## Status
 
 `signoff run` ends in `SIGNOFF PASS` on every configuration in `signoff/`:
-`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias` and `bias`. Only
-`SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds one
-row: the stretch row `gain_range`, missed at 20 nA as explained above.
+`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias` and `danmir2`.
+Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds
+the stretch row `gain_range`, missed at 20 nA as explained above, and the
+parts of `danmir2` not built yet: the layouts of `pdrccm`, `nmirror` and
+`nibias`, and the assembled `danmir2`.
 
-Four planted faults are in place, each a patch that signoff applies to a copy
+Five planted faults are in place, each a patch that signoff applies to a copy
 of the project:
 
 | Patch | Slip | Caught by |
@@ -181,6 +281,7 @@ of the project:
 | `tests/faults/drccm_n2_source_via.patch` | the vss vias of N2 on the drain strips | LVS in `signoff/drccm.toml` |
 | `tests/faults/drccm_sense_to_input.patch` | the sense port of `drccm` wired to `in` in `danmir_core` | the model's own gain row `model_gain` of `signoff/danmir.toml` |
 | `tests/faults/danmir_vcp_via_on_x.patch` | in the assembled IP, the via of the `vcp` column dropped onto the `x` track it crosses | LVS in `signoff/danmir_top.toml` |
+| `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep` | the regulation row `regulation_p` of `signoff/danmir2.toml` |
 
 ## Use
 
@@ -198,32 +299,32 @@ The project needs these tools on the machine:
 
 | Command | Does |
 |---|---|
-| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench at tt (`CORNER=ss` for another corner), into `build/char/` |
+| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir` and `danmir2` at tt (`CORNER=ss` for another corner), into `build/char/` |
 | `make layout` | draws the four leaves and the assembled `danmir` with Magic into `build/layout/`, then measures LU.b and the wide-line spaces |
 | `make pictures` | the PNG pictures of the drawn cells and the IP in `doc/` |
 | `make wires` | extracts the IP and its leaves and writes the track loads of `netlist/wires.spice` |
 | `make test` | the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
-| `make cf-sweep CORNER=tt` | sweeps wN in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN |
-| `make crossings` | the short benches at the crossing corners, recorded in `records/crossings.txt` |
+| `make cf-sweep CORNER=tt` | sweeps wN of `drccm` in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN (`CELL=pdrccm` for the second channel) |
+| `make crossings` | the short benches of `danmir` and `danmir2` at the crossing corners, recorded in `records/crossings.txt` and `records/crossings2.txt` |
 | `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
 | `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
-| `make datasheet` | `doc/datasheet.md`, its plots and the results table above, from the last `signoff run signoff/danmir.toml` |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results tables above, from the last `signoff run` of `signoff/danmir.toml` and `signoff/danmir2.toml` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, typed out by `cells/schematics.py` |
-| `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, and the track loads `wires.spice` that the benches include |
+| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, and `pdrccm`, `nmirror`, `nibias` of the second channel, typed out by `cells/schematics.py` |
+| `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, the track loads `wires.spice` that the benches include, and `danmir2_core` and `danmir2` |
 | `layout/` | the Magic scripts of the four leaves and of the assembled `danmir`, their shared procedures, the rule measurement and the picture writer |
-| `benches/` | one ngspice deck per bench, and the shared bench models in `fixture.spice` |
+| `benches/` | one ngspice deck per bench, the shared bench models in `fixture.spice`, and those of the second channel in `fixture2.spice`, `load_outn.spice` and `margins_p.spice` |
 | `meas/` | measurements of settling, THD, bandwidth and epsilon |
 | `model/` | `danmir_model` and its bench, the fit, the model bench flow, its ngspice decks and the long spectra |
-| `scripts/cf_sweep.py` | the wN sweep |
+| `scripts/cf_sweep.py` | the wN sweep of `drccm` and `pdrccm` |
 | `scripts/datasheet.py` | the datasheet writer |
 | `scripts/wires.py` | the track loads from the extractions |
-| `signoff/` | the configurations (`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`), the locked limits and the pending list |
-| `corners/` | the configuration of the crossing corners, outside CI |
+| `signoff/` | the configurations (`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`, `danmir2`), the locked limits and the pending list |
+| `corners/` | the configurations of the crossing corners of `danmir` and `danmir2`, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
 | `tests/` | the tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots, the design review table, the design notes and the layout pictures |
