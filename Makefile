@@ -10,6 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := drccm pmirror ibias bias
 CELLS2 := pdrccm nmirror nibias
 LAYOUTS := $(CELLS) danmir
+IPS := danmir
 BENCHES := gain transfer ac thd noise loop step startup
 BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
   crosstalk nmirror_ratio
@@ -52,9 +53,10 @@ build/leaves2.spice: $(CELLS2:%=build/xschem/%.spice)
 build/danmir_top.spice: build/leaves.spice netlist/danmir_core.spice netlist/danmir.spice
 	{ grep -v '^\.end$$' build/leaves.spice; sed '/^\.include/d' netlist/danmir_core.spice netlist/danmir.spice; } > $@
 
-# drawn cells: one Magic script a cell, then the latch-up and wide-line rules
-layout: $(LAYOUTS:%=build/layout/%.gds) | packages
-	$(PYTHON) layout/rules.py $^
+# drawn cells: one Magic script a cell, then the latch-up and wide-line rules,
+# and the LEF abstract of each IP
+layout: $(LAYOUTS:%=build/layout/%.gds) $(IPS:%=build/layout/%.lef) | packages
+	$(PYTHON) layout/rules.py $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -64,6 +66,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@if grep -E '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.log >&2; then \
 	  rm -f $@; exit 1; fi
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
+
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	@rm -f $@
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl < /dev/null > $*.lef.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.lef.log; exit 1; }
+	@if grep -E '^(Error|Cannot|Couldn)|invalid command|can.t read' build/layout/$*.lef.log >&2; then \
+	  rm -f $@; exit 1; fi
+	@grep -q '^END LIBRARY' $@ || { echo "magic wrote no whole $@ (see build/layout/$*.lef.log)" >&2; rm -f $@; exit 1; }
 
 # the assembled IP sources every leaf script
 build/layout/danmir.gds: $(CELLS:%=layout/%.tcl)

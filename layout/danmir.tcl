@@ -142,20 +142,33 @@ danmir::via via1 $ring_left $vss_left
 danmir::hwire metal2 [expr {$drccm_ring_right - 0.15}] [expr {$bias_vss + 0.15}] $vss_right $track
 danmir::via via1 $bias_vss $vss_right
 
-# pins: a track from each leaf port to the outer edge of the ring
+# Supply straps for the router, 2 um of Metal2 across the whole width: vss
+# over the bottom of the tie ring with a via1 row onto it, vdd above the top
+set strap 2.0
+set ring_bottom [expr {$ring_y1 - $ring_width / 2.0}]
+set vss_strap_bottom [expr {$ring_y1 - 0.05 - $strap}]
+set vdd_strap_bottom [expr {$edge_top + 0.6}]
+set vdd_strap_top [expr {$vdd_strap_bottom + $strap}]
+danmir::rect metal2 $edge_left $vss_strap_bottom $edge_right [expr {$ring_y1 - 0.05}]
+for {set x [expr {$ring_x1 + 1.0}]} {$x < $ring_x2} {set x [expr {$x + 5.0}]} {
+    danmir::via via1 $x $ring_bottom
+}
+danmir::rect metal2 $edge_left $vdd_strap_bottom $edge_right $vdd_strap_top
+
+# pins: a track from each leaf port to the outer edge of the IP
 lassign $drccm_in in_x in_y
 danmir::hwire metal3 $edge_left [expr {$in_x + 0.15}] $in_y $track
 danmir::hwire metal3 [expr {$pmirror_right - 0.15}] $edge_right $pmirror_out $track
 lassign $bias_iref iref_x iref_y
-danmir::vwire metal3 $iref_x $edge_bottom [expr {$iref_y + 0.15}] $track
-danmir::vwire metal2 $pmirror_x [expr {$pmirror_ring_top - 0.15}] $edge_top $track
+danmir::vwire metal3 $iref_x $vss_strap_bottom [expr {$iref_y + 0.15}] $track
+danmir::vwire metal2 $pmirror_x [expr {$pmirror_ring_top - 0.15}] $vdd_strap_bottom $track
 danmir::via via1 $pmirror_x $pmirror_ring_top
 
 danmir::port in metal3 [expr {$edge_left + 0.15}] $in_y
 danmir::port out metal3 [expr {$edge_right - 0.15}] $pmirror_out
-danmir::port iref metal3 $iref_x [expr {$edge_bottom + 0.15}]
-danmir::port vdd metal2 $pmirror_x [expr {$edge_top - 0.15}]
-danmir::port vss metal1 $ring_left [expr {$ring_y1 + 2.0}]
+danmir::port iref metal3 $iref_x [expr {$vss_strap_bottom + 0.15}]
+danmir::port vdd metal2 $pmirror_x [expr {$vdd_strap_bottom + $strap / 2.0}]
+danmir::port vss metal2 $ring_left [expr {$vss_strap_bottom + $strap / 2.0}]
 
 danmir::finish danmir
 quit -noprompt

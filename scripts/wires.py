@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write netlist/wires.spice: the capacitance of the tracks between the leaves of the drawn IP."""
+"""Write the capacitance of the tracks between the leaves of a drawn IP, danmir or danmir2."""
 
 import argparse
 import re
@@ -7,8 +7,6 @@ import sys
 from pathlib import Path
 
 PROGRAM = "scripts/wires.py"
-LEAVES = ("drccm", "pmirror", "ibias", "bias")
-
 # Nets between the leaves and to the pins: the node that the benches reach,
 # the net of the extracted IP, and the leaf ports on it.
 NETS = [
@@ -20,6 +18,18 @@ NETS = [
     ("out", "out", [("pmirror", "out")]),
     ("iref", "iref", [("bias", "iref")]),
 ]
+
+# danmir2 has the nets of danmir, with nibias on vcp too, and those of the
+# second channel
+NETS2 = [net if net[1] != "xcore_vcp" else (*net[:2], net[2] + [("nibias", "vcp")]) for net in NETS] + [
+    ("xdut.xcore.xp", "xcore_xp", [("pdrccm", "xp"), ("nmirror", "xp")]),
+    ("xdut.xcore.sensep", "xcore_sensep", [("pdrccm", "sensep"), ("nibias", "sensep")]),
+    ("xdut.g4p", "g4p", [("pdrccm", "regp"), ("pdrccm", "g4p"), ("nibias", "regp")]),
+    ("xdut.xcore.vcn", "xcore_vcn", [("nmirror", "vcn"), ("nibias", "vcn")]),
+    ("inp", "inp", [("pdrccm", "inp")]),
+    ("outn", "outn", [("nmirror", "outn")]),
+]
+IPS = {"danmir": NETS, "danmir2": NETS2}
 
 UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
@@ -71,14 +81,14 @@ def net_capacitance(caps, members):
     return sum(value for first, second, value in caps if (first in members) != (second in members))
 
 
-def track_loads(top_path, leaf_paths):
+def track_loads(top_path, leaf_paths, nets=NETS):
     top = capacitors(top_path)
     top_nodes = nodes(top_path)
     leaves = {cell: capacitors(path) for cell, path in leaf_paths.items()}
     leaf_nodes = {cell: nodes(path) for cell, path in leaf_paths.items()}
 
     loads = []
-    for bench_node, top_net, ports in NETS:
+    for bench_node, top_net, ports in nets:
         if top_net not in top_nodes:
             raise WiresError(f"{top_path}: no net {top_net}")
         total = net_capacitance(top, {top_net})
@@ -112,15 +122,18 @@ def render(loads, run):
 
 def main():
     parser = argparse.ArgumentParser(prog=PROGRAM, description=__doc__)
+    parser.add_argument("--ip", default="danmir", choices=sorted(IPS))
     parser.add_argument("--extracted", required=True,
-                        help="folder with danmir.spice and the leaves' extracted netlists")
+                        help="folder with the IP's and the leaves' extracted netlists")
     parser.add_argument("--run", required=True, help="the commands that made the extractions")
     parser.add_argument("--out", required=True, help="the netlist to write")
     args = parser.parse_args()
 
     folder = Path(args.extracted)
     try:
-        loads = track_loads(folder / "danmir.spice", {cell: folder / f"{cell}.spice" for cell in LEAVES})
+        nets = IPS[args.ip]
+        leaves = dict.fromkeys(cell for _, _, ports in nets for cell, _ in ports)
+        loads = track_loads(folder / f"{args.ip}.spice", {cell: folder / f"{cell}.spice" for cell in leaves}, nets)
     except WiresError as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr)
         return 1

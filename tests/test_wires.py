@@ -122,3 +122,45 @@ def test_no_capacitor_fails(tmp_path):
     write_case(tmp_path)
     (tmp_path / "danmir.spice").write_text(".subckt danmir vdd vss in out iref\n.ends\n")
     fails(*run(tmp_path), "no capacitor")
+
+
+# danmir2: the leaves of danmir and those of the second channel
+
+PORTS2 = {"pdrccm": "inp xp regp g4p sensep vdd", "nmirror": "xp outn vcn vss",
+          "nibias": "sensep regp vcp vcn vdd vss"}
+LEAF_CAPS2 = dict(LEAF_CAPS, **{
+    "pdrccm": ["C0 inp vdd 1f", "C1 xp vdd 1f", "C2 regp vdd 1f", "C3 g4p vdd 1f", "C4 sensep vdd 1f",
+               "C5 regp g4p 5f"],
+    "nmirror": ["C0 xp vss 1f", "C1 outn vss 1f", "C2 vcn vss 1f"],
+    "nibias": ["C0 sensep vss 1f", "C1 regp vss 1f", "C2 vcp vdd 1f", "C3 vcn vss 1f"],
+})
+TRACKS2 = dict(TRACKS, xcore_xp=6.0, xcore_sensep=1.5, g4p=4.0, xcore_vcn=9.0, inp=0.5, outn=2.5)
+# vcp reaches nibias too, so the IP's vcp holds one more leaf femtofarad
+LEAF_TOTALS2 = dict(LEAF_TOTALS, xcore_vcp=4, xcore_xp=2, xcore_sensep=2, g4p=3, xcore_vcn=2, inp=1, outn=1)
+EXPECTED2 = dict(EXPECTED, **{"Cw_xp xdut.xcore.xp": 6.0, "Cw_sensep xdut.xcore.sensep": 1.5,
+                              "Cw_g4p xdut.g4p": 4.0, "Cw_vcn xdut.xcore.vcn": 9.0, "Cw_inp inp": 0.5,
+                              "Cw_outn outn": 2.5})
+
+
+def test_known_track_loads_of_danmir2(tmp_path):
+    for cell, caps in LEAF_CAPS2.items():
+        ports = PORTS2.get(cell, PORTS.get(cell))
+        (tmp_path / f"{cell}.spice").write_text(
+            "\n".join([f"* {cell}, extracted", f".subckt {cell} {ports}", *caps, ".ends"]) + "\n")
+    lines = []
+    for index, net in enumerate(TRACKS2):
+        lines.append(f"C{index} {net} vss {TRACKS2[net] + LEAF_TOTALS2[net]}f")
+    (tmp_path / "danmir2.spice").write_text(
+        "\n".join([".subckt danmir2 vdd vss in out iref inp outn", *lines, ".ends"]) + "\n")
+    out = tmp_path / "wires2.spice"
+    result = subprocess.run([sys.executable, "scripts/wires.py", "--ip", "danmir2", "--extracted", str(tmp_path),
+                             "--run", "a test run", "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert loads(out) == pytest.approx(EXPECTED2, abs=1e-3)
+
+    # the same folder read as danmir has no danmir.spice
+    result = subprocess.run([sys.executable, "scripts/wires.py", "--extracted", str(tmp_path),
+                             "--run", "a test run", "--out", str(tmp_path / "wires.spice")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    fails(result, tmp_path / "wires.spice", "danmir.spice")
