@@ -8,7 +8,7 @@ from pathlib import Path
 NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
 
-Group = namedtuple("Group", "label symbol w l units reason")
+Group = namedtuple("Group", "label symbol w l units reason fingers", defaults=(1,))
 
 
 def array(prefix, count, drain, gate, source, bulk):
@@ -93,15 +93,15 @@ DEVICES = {
     ],
     "nmirror": [
         Group("Q1", NMOS, "39u", "2.6u", [("Q1", "q1d", "xp", "vss", "vss")],
-              "W/L 15 keeps Q2 and Q4 saturated\nwith outn at 0.55 V"),
+              "W/L 15 keeps Q2 and Q4 saturated\nwith outn at 0.55 V", 3),
         Group("Q3", NMOS, "39u", "2.6u", [("Q3", "xp", "vcn", "q1d", "vss")],
-              "cascode of Q1, same unit"),
+              "cascode of Q1, same unit", 3),
         Group("Q2", NMOS, "39u", "2.6u", array("Q2", 10, "q2d", "xp", "vss", "vss"),
-              "ten units of 100 um2,\nfor NMOS matching near that of pmirror"),
+              "ten units of 100 um2,\nfor NMOS matching near that of pmirror", 3),
         Group("Q4", NMOS, "39u", "2.6u", array("Q4", 10, "outn", "vcn", "q2d", "vss"),
-              "cascode of Q2, same unit"),
+              "cascode of Q2, same unit", 3),
         Group("Qdummy", NMOS, "39u", "2.6u", [("Qdummy", "vss", "vss", "vss", "vss")],
-              "one of the end dummies\nof the Q2 row around Q1"),
+              "one of the end dummies\nof the Q2 row around Q1", 3),
     ],
     "nibias": [
         Group("PV, PI", PMOS, "1u", "5u", [
@@ -232,7 +232,7 @@ class Sheet:
         model = Path(group.symbol).stem
         self.instances.append(
             f"C {{{group.symbol}}} {x} {y} 0 0 {{name={name}\nl={group.l}\nw={group.w}\n"
-            f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
+            f"ng={group.fingers}\nm=1\nmodel={model}\nspiceprefix=X\n}}")
 
     def render(self):
         header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
