@@ -9,8 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := drccm pmirror ibias bias
 CELLS2 := pdrccm nmirror nibias
-LAYOUTS := $(CELLS) $(CELLS2) danmir
-IPS := danmir
+IPS := danmir danmir2
+LAYOUTS := $(CELLS) $(CELLS2) $(IPS)
 BENCHES := gain transfer ac thd noise loop step startup
 BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
   crosstalk nmirror_ratio
@@ -34,7 +34,7 @@ build/packages.stamp: requirements.txt
 
 # leaf netlists from xschem
 netlists: $(CELLS:%=build/xschem/%.spice) $(CELLS2:%=build/xschem/%.spice) build/leaves.spice \
-  build/leaves2.spice build/danmir_top.spice
+  build/leaves2.spice build/danmir_top.spice build/danmir2_top.spice
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -52,6 +52,11 @@ build/leaves2.spice: $(CELLS2:%=build/xschem/%.spice)
 # the whole IP for its LVS: the leaves, danmir_core and danmir, with no wire loads
 build/danmir_top.spice: build/leaves.spice netlist/danmir_core.spice netlist/danmir.spice
 	{ grep -v '^\.end$$' build/leaves.spice; sed '/^\.include/d' netlist/danmir_core.spice netlist/danmir.spice; } > $@
+
+# the whole of danmir2 for its LVS, the same way
+build/danmir2_top.spice: build/leaves.spice build/leaves2.spice netlist/danmir2_core.spice netlist/danmir2.spice
+	{ grep -hv '^\.end$$' build/leaves.spice build/leaves2.spice; \
+	  sed '/^\.include/d' netlist/danmir2_core.spice netlist/danmir2.spice; } > $@
 
 # drawn cells: one Magic script a cell, then the latch-up and wide-line rules,
 # and the LEF abstract of each IP
@@ -75,20 +80,25 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 	  rm -f $@; exit 1; fi
 	@grep -q '^END LIBRARY' $@ || { echo "magic wrote no whole $@ (see build/layout/$*.lef.log)" >&2; rm -f $@; exit 1; }
 
-# the assembled IP sources every leaf script
+# the assembled IPs source every leaf script, and danmir2 that of danmir too
 build/layout/danmir.gds: $(CELLS:%=layout/%.tcl)
+build/layout/danmir2.gds: layout/danmir.tcl $(CELLS:%=layout/%.tcl) $(CELLS2:%=layout/%.tcl)
 
 # pictures of the drawn cells for the documents
 pictures: $(LAYOUTS:%=build/layout/%.gds) | packages
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # Capacitance of the tracks between the leaves for the benches: each net of the
-# extracted IP less the same net in the extracted leaves
+# extracted IP less the same net in the extracted leaves, for both IPs
 wires: netlists layout
 	signoff extract signoff/danmir_top.toml danmir
 	signoff extract signoff/danmir.toml $(CELLS)
 	$(PYTHON) scripts/wires.py --extracted build/extracted --out netlist/wires.spice \
 	  --run "make wires (signoff extract of danmir in signoff/danmir_top.toml and of its leaves in signoff/danmir.toml)"
+	signoff extract signoff/danmir2_top.toml danmir2
+	signoff extract signoff/danmir2.toml $(CELLS) $(CELLS2)
+	$(PYTHON) scripts/wires.py --ip danmir2 --extracted build/extracted --out netlist/wires2.spice \
+	  --run "make wires (signoff extract of danmir2 in signoff/danmir2_top.toml and of its leaves in signoff/danmir2.toml)"
 
 # every bench of danmir and danmir2 once at one corner, through the sign-off
 # tool's own runner

@@ -7,7 +7,7 @@
 .include ../build/leaves2.spice
 .include fixture.spice
 .include fixture2.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 
 .param vdd=3.3
 Ipd 0 pd 1u

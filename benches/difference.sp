@@ -8,7 +8,7 @@
 .include ../build/leaves2.spice
 .include fixture.spice
 .include fixture2.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 
 .param vdd=3.3 ipd=1.5u ip=0.5u
 Ipd 0 pd {ipd}

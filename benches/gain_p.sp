@@ -8,7 +8,7 @@
 .include fixture.spice
 .include fixture2.spice
 .include load_outn.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 .include margins_p.spice
 
 * The first channel runs at 1 uA, as in use. With in idle, the DC solution of

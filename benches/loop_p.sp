@@ -5,7 +5,7 @@
 .include fixture.spice
 .include fixture2.spice
 .include load_outn.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -15,7 +15,7 @@
 .param iin=1u
 
 * danmir2 with its second loop open; the first loop closes on g4 as in
-* danmir2, so the track loads of wires.spice reach their nodes
+* danmir2, so the track loads of wires2.spice reach their nodes
 .subckt danmir2_open vdd vss in out iref inp outn regp g4p_port
 Xcore vdd vss in out iref inp outn g4 g4 regp g4p danmir2_core
 Vg4p g4p g4p_port 0

@@ -8,7 +8,7 @@
 .include fixture.spice
 .include fixture2.spice
 .include load_outn.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 
 .param vdd=3.3
 Ipd 0 pd 1u

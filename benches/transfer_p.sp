@@ -8,7 +8,7 @@
 .include fixture.spice
 .include fixture2.spice
 .include load_outn.spice
-.include ../netlist/wires.spice
+.include ../netlist/wires2.spice
 .include margins_p.spice
 
 * the levels of transfer: 2 uA for 100 us, 1 uA and 200 nA for 50 us each,

@@ -349,9 +349,46 @@ Fix: the benches of the second channel hold ``in`` at 1 uA, as in use, with
 the default options. No sample of ``gain_p`` falls back at the five corners
 and the four crossings. ``startup_p`` keeps both inputs at zero, since it
 measures the quiescent current, and is a transient. The quiet state of
-``outn`` in ``crosstalk`` has ``in`` at zero too, without mismatch, and it
-converges at every corner. A sample that fell back would still fail its row,
+``outn`` in ``crosstalk`` had ``in`` at zero too, without mismatch, and
+converged at every corner with the new leaves on the schematic, but not once
+they were drawn (below). A sample that fell back would still fail its row,
 because every node sits near 0 V.
+
+Second channel drawn
+~~~~~~~~~~~~~~~~~~~~
+
+The figures here are from ``signoff run`` on ``signoff/danmir2.toml``,
+``signoff/danmir2_top.toml`` and the configurations of the three new leaves,
+on their extracted layouts.
+
+* A single 39 um finger in ``nmirror`` put the middle of its diffusion more
+  than 20 um from any tie. Each Q unit is now three fingers of 13 um
+  (``ng`` 3 in the device table, the same W and L), which keeps every N+
+  within 14.4 um of the ring. The replicas of ``benches/margins_p.spice``
+  take the same fingers. The ratio of ``nmirror`` alone is 10.000 to 10.001
+  at tt, ss and ff.
+* The first ``vss`` label of ``nmirror`` sat on the centre line of its tie
+  ring, where Magic moved it from Metal1 onto the contact strip. It now sits
+  on the Metal1 of the ring beside the strip.
+* On a 1 um wide PMOS dummy in ``nibias``, the gate-to-source fill of
+  ``danmir::tie_dummy`` stops 0.12 um short of the drain-to-source strap and
+  leaves a Metal2 notch that fails M2.b. ``layout/nibias.tcl`` closes the
+  notch with one more rectangle per dummy.
+* The planted fault ``pdrccm_sense_unit_on_regp`` edited only the schematic
+  at first. Once ``pdrccm`` was drawn, its LVS failed in the patched copy and
+  the regulation row had no value, a check that cannot run (finding 13 of
+  the design review again). The patch now also drops the via of that M5 unit
+  on the regp spine of ``layout/pdrccm.tcl``, and the row reads 265 mV.
+* With the extracted leaves, the operating point of the quiet state of
+  ``crosstalk``, with ``in`` at zero, fell back to a transient one at ff_cold
+  and the row read -191 %. The bench is now two transients from power-up,
+  one for each direction, with the other input stepped at 30 us.
+* The Metal2 and Metal3 pins of ``danmir`` were a 0.3 um track and a piece
+  of the tie ring. Both IPs now bring ``vdd`` and ``vss`` out on 2 um Metal2
+  straps across their width, which grew ``danmir`` from 8760 um2 to
+  9040 um2. The track loads of ``danmir`` moved by less than 0.3 fF on every
+  net (``iref`` from 0.75 fF to 0.97 fF), and no figure of
+  ``signoff/danmir.toml`` moved in its fourth digit.
 
 Open observations of the second channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -361,6 +398,7 @@ Open observations of the second channel
   opposite sign to that of ``drccm``. The pin ratio of the second channel
   is 99.49 at tt, against 100.75 for the first (``gain_p`` and ``gain``), so the joined output at
   1 uA on both inputs sits about 1.4 uA above zero at tt before mismatch.
-* The crosstalk is measured from settled operating points. The channels
-  share only the gate voltage ``vcp`` and an ideal supply in the benches,
-  so it reads under 0.001 %.
+* The crosstalk reads 0 at every corner. The channels share only the gate
+  voltage ``vcp``, which carries no current into ``nibias``, and the ideal
+  supply of the benches, so the row shows that no other path was drawn, not
+  what a real supply impedance would add.

@@ -10,9 +10,9 @@ table keeps each finding, how serious it was, what we changed, and the test
 or run that now covers it. Where a run names the extracted IP, every leaf
 (``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
 extracted layout, with the track loads between the leaves from
-``netlist/wires.spice``. The runs of ``signoff/danmir2.toml`` hold those
-four leaves the same way and ``pdrccm``, ``nmirror`` and ``nibias`` from
-their schematics, with the estimated wire loads of ``danmir2_core``.
+``netlist/wires.spice``. The runs of ``signoff/danmir2.toml`` hold all
+seven leaves of ``danmir2`` the same way, with the track loads of the
+assembled ``danmir2`` from ``netlist/wires2.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,9 @@ their schematics, with the estimated wire loads of ``danmir2_core``.
        what a photodiode reverse-biased to vss adds at ``outn``.
      - ``signoff run signoff/danmir2.toml``: ``gain_p`` prints V(inp) (2.11 V
        at ss to 2.96 V at ff) and the shunt current (6.4 nA to 8.9 nA at
-       1 uA). ``common_mode`` is -4.6 uA to 8.1 uA as mean -3 and +3 sigma
+       1 uA). ``common_mode`` is -6.3 uA to 9.2 uA as mean -3 and +3 sigma
        at ff_cold, its worst corner, and ``function_p`` reads 99.37 to
-       99.94 at every level and corner.
+       99.92 at every level and corner.
    * - 11
      - NMOS output units of ``nmirror`` sized like the P units of
        ``pmirror`` (40 um2, W/L 10) give a stage 2 sigma of about 1.6 %,
@@ -150,10 +150,9 @@ their schematics, with the estimated wire loads of ``danmir2_core``.
        and the ``xp`` pole of Q1 and ten Q2 units kept well above the input
        pole.
      - ``stage2_sigma_p`` in ``signoff run signoff/danmir2.toml``: the
-       ``nmirror`` ratio alone has a sigma of 0.93 % at ss (30 samples).
-       ``gain_p`` is 94.3 to 103.1 as mean -3 and +3 sigma at ff_cold, its
-       worst corner, and ``bandwidth_p`` is at least 946 kHz (ss_hot), all
-       with the new leaves on the schematic.
+       ``nmirror`` ratio alone has a sigma of 0.95 % at ss (30 samples).
+       ``gain_p`` is 94.9 to 104.0 as mean -3 and +3 sigma at ff_cold, its
+       worst corner, and ``bandwidth_p`` is at least 956 kHz (ss_hot).
    * - 12
      - The order of work could break what was signed off. Drawing ``bias``
        and assembling a five-pin ``danmir``, then giving ``bias`` new ports
@@ -165,7 +164,10 @@ their schematics, with the estimated wire loads of ``danmir2_core``.
      - ``bias`` keeps its five ports and ``danmir`` its five pins. The
        complementary channel is a second IP, ``danmir2``, which takes only
        ``vcp`` from ``bias`` and has a configuration of its own,
-       ``signoff/danmir2.toml``, which ends in ``SIGNOFF PASS``.
+       ``signoff/danmir2.toml``, which ends in ``SIGNOFF PASS``. The drawn
+       ``danmir2`` places the drawn ``danmir`` as it is and taps its
+       ``vcp`` track (``signoff/danmir2_top.toml``, DRC and LVS of the
+       whole ``danmir2``).
      - ``signoff run`` on ``signoff/bias.toml`` (DRC, LVS, extraction and
        Imin of 3.5 nA to 6.8 nA at ss to ff), on ``signoff/danmir_top.toml``
        (DRC and LVS of the whole IP, settling of the extracted IP after the

@@ -10,12 +10,4 @@ Xpdrccm inp xp regp g4p sensep vdd pdrccm
 Xnmirror xp outn vcn vss nmirror
 Xnibias sensep regp vcp vcn vdd vss nibias
 
-* wire loads of the second channel, dropped as each leaf is drawn
-Cw_inp inp vss 20f
-Cw_xp xp vss 30f
-Cw_regp regp vss 5f
-Cw_g4p g4p vss 5f
-Cw_sensep sensep vss 10f
-Cw_vcn vcn vss 20f
-Cw_outn outn vss 20f
 .ends

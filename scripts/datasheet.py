@@ -480,7 +480,7 @@ def datasheet(config, verdict, judged, typical, model, peaks, records, pictures,
     return "\n\n".join(parts) + "\n"
 
 
-def second_channel(config, verdict, judged, typical, vinp, run):
+def second_channel(config, verdict, judged, typical, vinp, run, pictures=()):
     command = f"signoff run {config['path']}"
     view = view_of(config)
     low, high = min(vinp.values()), max(vinp.values())
@@ -500,7 +500,12 @@ def second_channel(config, verdict, judged, typical, vinp, run):
         "The step response of `outn` for a step from 0.1 uA to 1 uA at `inp` at 40 us comes from the `step_p` bench "
         f"(`spec/step_p/CORNER/step.txt` of the same run, {view}).",
         "![step response of the second channel](step_p.png)",
-    ])
+    ] + ([
+        "### Layout of danmir2",
+        "The pictures of the drawn leaves of the second channel come from `make pictures`"
+        + (", and `danmir2` is the assembled IP." if "danmir2" in pictures else "."),
+        table([f"`{cell}`" for cell in pictures], [[f"![{cell}]({cell}.png)" for cell in pictures]]),
+    ] if pictures else []))
 
 
 def replace_block(text, block, path, begin=BEGIN, end=END):
@@ -546,7 +551,13 @@ def generate(run, records, doc, readme, config, run2=None, config2=None):
         curves2 = read_curves(run2 / "spec", corners2, CURVES2)
         vinp = {corner: read_log_figures(run2 / "spec/gain_p" / corner / "run.log", ["vinp"])["vinp"]
                 for corner in corners2}
-        text += "\n" + second_channel(config2, verdict2, judged2, typical2, vinp, run2) + "\n"
+        pictures2 = [cell for cell in config2["layouts"] if cell not in config["layouts"]]
+        for cell in pictures2:
+            picture = doc / f"{cell}.png"
+            if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
+                raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+        pictures2 += ["danmir2"] * (doc / "danmir2.png").is_file()
+        text += "\n" + second_channel(config2, verdict2, judged2, typical2, vinp, run2, pictures2) + "\n"
         block2 = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config2['path']}` in `{run2}` ended in "
                   f"`SIGNOFF {verdict2}`.\n\n{results_table(config2, judged2, typical2)}\n\n")
         readme_text = replace_block(readme_text, block2, readme, BEGIN2, END2)

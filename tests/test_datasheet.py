@@ -277,3 +277,31 @@ def test_broken_second_input_writes_nothing(project2, case):
     with pytest.raises(datasheet.DatasheetError):
         generate(project2)
     assert snapshot(project2) == before
+
+
+def drawn_pdrccm(project2, tmp_path):
+    config = tmp_path / "danmir2.toml"
+    config.write_text((ROOT / CONFIG2).read_text().replace(
+        '[[cell]]\nname = "drccm"', '[[cell]]\nname = "pdrccm"\nlayout = "build/layout/pdrccm.gds"\n\n'
+                                    '[[cell]]\nname = "drccm"'))
+    edit_json(project2["run2"] / "report.json",
+              lambda report: report["inputs"].update({"build/layout/pdrccm.gds": "0" * 64}))
+    return project2 | {"config2": str(config)}
+
+
+def test_second_channel_shows_its_drawn_leaves(project2, tmp_path):
+    project2 = drawn_pdrccm(project2, tmp_path)
+    for cell in ("pdrccm", "danmir2"):
+        (project2["doc"] / f"{cell}.png").write_bytes(datasheet.PNG_SIGNATURE)
+    generate(project2)
+    text = (project2["doc"] / "datasheet.md").read_text().split("## danmir2")[1]
+    assert "| `pdrccm` | `danmir2` |" in text and "`danmir2` is the assembled IP" in text
+    assert "`drccm`" not in text.split("### Layout of danmir2")[1]
+
+
+def test_second_channel_without_its_leaf_picture_writes_nothing(project2, tmp_path):
+    project2 = drawn_pdrccm(project2, tmp_path)
+    before = snapshot(project2)
+    with pytest.raises(datasheet.DatasheetError, match="pdrccm.png"):
+        generate(project2)
+    assert snapshot(project2) == before

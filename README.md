@@ -91,89 +91,6 @@ input capacitance is 1.67 pF at tt, photodiode included (`cin_pf` of `ac`).
 The regulator ratio is wN = 1, two N5 units, from `make cf-sweep CORNER=tt`
 (`records/cf-sweep-tt.txt`, run on the schematic).
 
-## Layout
-
-Each leaf has its own sign-off with DRC in the kit's KLayout deck, LVS,
-extraction and one row on the cell alone at tt, ss and ff, and the assembled
-IP has one more, `signoff/danmir_top.toml`, with the same checks on the whole
-of `danmir` and its settling after the 0.1 to 1 uA step at tt, ss_hot and
-ff_cold. Every one ends in `SIGNOFF PASS`. The figures and areas below come
-from `signoff run` on each configuration, on the extracted layout.
-
-| Cell | Area | Row | Limit | tt | ss | ff |
-|---|---|---|---|---|---|---|
-| `drccm` | 1712 um2 | stage 1 ratio I(x)/I(in) at 1 uA (`drccm_ratio`) | 9.8 to 10.3 | 10.077 | 10.129 | 10.020 |
-| `pmirror` | 2240 um2 | stage 2 ratio I(out)/I(x) at 10 uA (`pmirror_ratio`) | 9.8 to 10.2 | 10.002 | 10.003 | 10.001 |
-| `ibias` | 237 um2 | IB over the current on `sense` at 2 uA (`ibias_ratio`) | 0.97 to 1.03 | 1.0001 | 1.0002 | 1.0001 |
-| `bias` | 574 um2 | Imin into `imin` held 0.95 V under vdd (`bias_imin`) | 1 nA to 10 nA | 5.09 nA | 3.54 nA | 6.78 nA |
-
-| IP | Area | Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| `danmir` | 8760 um2 (80.4 um by 109.0 um) | settling to 1 % after the 0.1 to 1 uA step (`step_ip`) | at most 3 us | 0.70 us | 0.83 us | 0.61 us |
-
-`layout/danmir.tcl` draws the four leaves in one Magic session and places
-them: `drccm` at the origin, `ibias` and `bias` in a column to its right, level
-with the ports that they serve, and `pmirror` above. Straight Metal3 and Metal4
-tracks, named in the script, join `x`, `sense`, `reg` with `g4`, and `vcp`,
-Metal2 straps join the supply rings, and a substrate tie ring closes the IP.
-Each pin (`in`, `out`, `iref`, `vdd`, `vss`) has one label at the outer edge.
-The leaves take 4763 um2 of the 8760 um2. The rest is the channels of the
-tracks, the tie ring, and the space that the column of `ibias` and `bias`
-leaves beside `drccm` and under `pmirror`.
-`make layout` also measures the latch-up tie distance (LU.b) and the
-wide-line spaces on every written GDS, the whole IP included, and stops when
-either rule is broken. The pictures below come from `make pictures`.
-
-| `danmir` | `drccm` | `pmirror` |
-|---|---|---|
-| ![danmir](doc/danmir.png) | ![drccm](doc/drccm.png) | ![pmirror](doc/pmirror.png) |
-
-| `ibias` | `bias` |
-|---|---|
-| ![ibias](doc/ibias.png) | ![bias](doc/bias.png) |
-
-## Corner crossings
-
-The short benches of the whole circuit (`gain`, `ac`, `loop`, `step`,
-`startup`) also ran once at the crossings of the specification's ranges that
-the five corners leave out: ss at 3.6 V and -40 C, ff at 3.0 V and 105 C, and
-ff and ss transistors against wcs and bcs passives at 3.3 V and 27 C
-(`make crossings`, configuration `corners/crossings.toml`, outside CI). Every
-row was met there, on the schematic in `records/crossings-schematic.txt` and
-on the extracted IP, every leaf drawn and the track loads in, in
-`records/crossings.txt`. The worst crossing figures there are 94.8 to 105.5
-for the gain as mean -3 and +3 sigma and 66.9 degrees of phase margin, both
-at ss_3v6_cold.
-
-The same target runs the short benches of `danmir2` (`gain_p`, `ac_p`,
-`loop_p`, `step_p`, `startup_p`, `difference`, `common_mode`, `crosstalk`)
-at those crossings, configuration `corners/crossings2.toml`, recorded in
-`records/crossings2.txt` with the leaves of `danmir` extracted and the new
-leaves on the schematic. Every row was met there. The worst figures are
-94.4 to 102.8 for `gain_p` and -4.2 uA to 8.0 uA for `common_mode` as mean
--3 and +3 sigma (ss_3v6_cold), 966 kHz of bandwidth (ff_3v0_hot) and 75.7
-degrees of phase margin (ss_3v6_cold, 2 uA).
-
-## Model
-
-`danmir_model` (`model/danmir_model.sv`) is a real-number SystemVerilog model
-for Icarus (`-g2012`). Its output current is A(i) i through one pole p(i),
-both taken at the instantaneous photocurrent i, plus k2 (i - Idc)^2. It reads
-A and p at 20 rows from 20 nA to 2 uA, Idc and k2 from a table that
-`model/fit.py` writes. The `model` bench of `signoff/danmir.toml` makes that
-table at each corner from the extracted IP: a DC sweep for A, AC runs at 13
-currents for p (the -3 dB frequency of each), and the 1 uA plus 0.8 uA peak
-sine at 10 kHz for k2, fitted by least squares to what A and p leave
-unexplained. It then runs the model's own bench (`model/danmir_model_tb.sv`)
-and prints the gain, bandwidth and THD at 1 uA of the model beside those of
-the transistors, and `gain_error_db`, which the agreement row holds. The
-model stands for the IP together with the bench photodiode (1 pF, 100 MOhm),
-whose shunt loss is part of A at low current.
-
-`make long-thd` fits the model at tt and ss and records its THD over input
-level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
-(model figures, 64 periods a run).
-
 ## danmir2, the complementary channel
 
 `danmir2` is a second IP for a pair of photodiodes: `danmir` as it is, with a
@@ -222,12 +139,12 @@ out of `inp`, 21 nA to 30 nA, so `outn` sinks 2.1 uA to 3.0 uA more, and the
 joined output of a pair with equal light reads that much below zero.
 
 The regulator ratio is wN = 1, two M5 units, from `make cf-sweep CELL=pdrccm
-CORNER=tt` (`records/cf-sweep-pdrccm-tt.txt`, run on the schematic). The
-three new leaves are not drawn yet, so every figure below holds `drccm`,
-`pmirror`, `ibias` and `bias` from their extracted layouts and `pdrccm`,
-`nmirror` and `nibias` from their schematics, with estimated wire loads in
-`danmir2_core`. All rows of `signoff/danmir2.toml` are the project's own, at
-the five corners of `danmir`. The benches of the second channel hold `in` at
+CORNER=tt` (`records/cf-sweep-pdrccm-tt.txt`, run on the schematic). Every
+leaf is drawn, and every figure below comes from `signoff run
+signoff/danmir2.toml` with all seven leaves from their extracted layouts and
+the capacitance of the tracks of the assembled `danmir2` from
+`netlist/wires2.spice` (`make wires`). All rows of `signoff/danmir2.toml` are
+the project's own, at the five corners of `danmir`. The benches of the second channel hold `in` at
 1 uA, as in use, except `startup_p`, which starts with both inputs at zero.
 
 <!-- results of danmir2: written by make datasheet -->
@@ -237,42 +154,196 @@ The run of `signoff run signoff/danmir2.toml` in `build/signoff/danmir2` ended i
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| `gain_p`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 94.88 to 102.3 | 94.26 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
-| `regulation_p`: V(yp) - V(inp) at 1 uA: VSG of M3 against VSD of M1 at the built wN (own row) | -10 to 10 | -0.9172 | -1.832 (ff) | mV | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
-| `bandwidth_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1130 | 945.9 (ss_hot) | kHz | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `ac_p` | met |
-| `noise_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4698 | 0.4938 (ff) | nA rms | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `noise_p` | met |
-| `thd_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -48.14 | -46.40 (ss_hot) | dB | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `thd_p` | met |
-| `phase_margin_p`: phase margin of the pdrccm regulation loop from 20 nA to 2 uA (own row) | >= 45 | 76.46 to 82.41 | 75.33 (ff_cold iin=2u) | deg | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `loop_p` | met |
-| `settling_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 0.7951 | 0.9630 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `step_p` | met |
-| `startup_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 1.574 | 1.671 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
-| `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `transfer_p` | met |
-| `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `difference` | met |
-| `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.082 to 6.891 | 8.139 (ff_cold, 3sigma of 30 samples) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `common_mode` | met |
-| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0.00003380 to 0.0003335 | 0.0003596 (ss) | % | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `crosstalk` | met |
-| `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
-| `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009329 (ss, sigma/mean of 30 samples) |  | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `nmirror_ratio` | met |
+| `gain_p`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.39 to 103.2 | 94.89 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_p` | met |
+| `regulation_p`: V(yp) - V(inp) at 1 uA: VSG of M3 against VSD of M1 at the built wN (own row) | -10 to 10 | -0.9172 | -1.832 (ff) | mV | extracted | `gain_p` | met |
+| `bandwidth_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1143 | 956.2 (ss_hot) | kHz | extracted | `ac_p` | met |
+| `noise_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4691 | 0.4930 (ff) | nA rms | extracted | `noise_p` | met |
+| `thd_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -48.24 | -46.50 (ss_hot) | dB | extracted | `thd_p` | met |
+| `phase_margin_p`: phase margin of the pdrccm regulation loop from 20 nA to 2 uA (own row) | >= 45 | 73.33 to 79.93 | 71.40 (ff_cold iin=2u) | deg | extracted | `loop_p` | met |
+| `settling_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 0.7879 | 0.9537 (ss_hot) | us | extracted | `step_p` | met |
+| `startup_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 1.603 | 1.688 (ss_hot) | us | extracted | `startup_p` | met |
+| `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_p` | met |
+| `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted | `difference` | met |
+| `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.549 to 7.838 | 9.202 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode` | met |
+| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0 | 0 (tt) | % | extracted | `crosstalk` | met |
+| `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted | `startup_p` | met |
+| `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009475 (ss, sigma/mean of 30 samples) |  | extracted | `nmirror_ratio` | met |
 
 <!-- end of results of danmir2 -->
 
-The stage 2 ratio of `nmirror` alone has a sigma of 0.93 % at ss over 30
+The stage 2 ratio of `nmirror` alone has a sigma of 0.95 % at ss over 30
 samples (`stage2_sigma_p`), and the saturation margins of Q2 and Q4 at 2 uA,
-where `outn` sits lowest, are at least 34 mV and 101 mV (ss_hot, with the wcs
-load, `q2_margin_mv` and `q4_margin_mv` of `transfer_p`). The crosstalk is
-the settled change of one output, from operating points, when the other
-input goes from 0 to 2 uA: at most 0.00036 % from `inp` to `out` and
-0.00005 % from `in` to `outn`, because the channels share only a gate
-voltage and the supply.
+where `outn` sits lowest, are at least 34 mV (ff) and 99 mV (ss_hot, with
+the wcs load), from `q2_margin_mv` and `q4_margin_mv` of `transfer_p`. The
+crosstalk is the settled change of one output, averaged over 5 us before and
+after the other input steps from 0 to 2 uA in a transient. It reads 0 at
+every corner, because the channels share only the gate voltage `vcp`, which
+carries no current into `nibias`, and the ideal supply of the benches. A
+supply with a series impedance would couple them through it.
+
+Before the leaves of the second channel were drawn, the same configuration
+ran with `pdrccm`, `nmirror` and `nibias` from their schematics and estimated
+wire loads. The figures moved little: the worst `gain_p` went from 94.3 to
+94.9 as mean -3 sigma (ff_cold), the worst bandwidth from 946 kHz to 956 kHz
+(ss_hot), the lowest phase margin from 75.3 to 71.4 degrees (ff_cold, 2 uA),
+and `common_mode` from 8.1 uA to 9.2 uA as mean +3 sigma (ff_cold), the row
+with the least margin.
+
+## Layout
+
+Each leaf has its own sign-off with DRC in the kit's KLayout deck, LVS,
+extraction and one row on the cell alone at tt, ss and ff, and each assembled
+IP has one more, `signoff/danmir_top.toml` and `signoff/danmir2_top.toml`,
+with the same checks and the LEF check on the whole IP and the settling of
+its output after the 0.1 to 1 uA step at tt, ss_hot and ff_cold. Every one
+ends in `SIGNOFF PASS`. The figures and areas below come from `signoff run`
+on each configuration, on the extracted layout.
+
+| Cell | Area | Row | Limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| `drccm` | 1712 um2 | stage 1 ratio I(x)/I(in) at 1 uA (`drccm_ratio`) | 9.8 to 10.3 | 10.077 | 10.129 | 10.020 |
+| `pmirror` | 2240 um2 | stage 2 ratio I(out)/I(x) at 10 uA (`pmirror_ratio`) | 9.8 to 10.2 | 10.002 | 10.003 | 10.001 |
+| `ibias` | 237 um2 | IB over the current on `sense` at 2 uA (`ibias_ratio`) | 0.97 to 1.03 | 1.0001 | 1.0002 | 1.0001 |
+| `bias` | 574 um2 | Imin into `imin` held 0.95 V under vdd (`bias_imin`) | 1 nA to 10 nA | 5.09 nA | 3.54 nA | 6.78 nA |
+| `pdrccm` | 1528 um2 | stage 1 ratio I(xp)/I(inp) at 1 uA (`pdrccm_ratio`) | 9.8 to 10.3 | 9.946 | 9.957 | 9.934 |
+| `nmirror` | 4177 um2 | stage 2 ratio I(outn)/I(xp) at 10 uA (`nmirror_ratio`) | 9.8 to 10.2 | 10.001 | 10.000 | 10.001 |
+| `nibias` | 780 um2 | I(regp) over I(sensep) at 2 uA, Iminp included (`nibias_ratio`) | 0.97 to 1.03 | 1.0028 | 1.0017 | 1.0042 |
+
+| IP | Area | Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| `danmir` | 9040 um2 (80.4 um by 112.5 um) | settling of `out` to 1 % after the 0.1 to 1 uA step at `in` (`step_ip`) | at most 3 us | 0.70 us | 0.83 us | 0.61 us |
+| `danmir2` | 23084 um2 (147.2 um by 156.8 um) | settling of `outn` to 1 % after the 0.1 to 1 uA step at `inp` (`step_ip2`) | at most 3 us | 0.79 us | 0.95 us | 0.66 us |
+
+`layout/danmir.tcl` draws the four leaves in one Magic session and places
+them: `drccm` at the origin, `ibias` and `bias` in a column to its right, level
+with the ports that they serve, and `pmirror` above. Straight Metal3 and Metal4
+tracks, named in the script, join `x`, `sense`, `reg` with `g4`, and `vcp`,
+Metal2 straps join the supply rings, and a substrate tie ring closes the IP.
+The supplies leave on 2 um Metal2 straps across the whole width, `vdd` above
+the tie ring and `vss` over its bottom side, so that a router can land on
+them. Each pin has one label at the outer edge.
+The leaves take 4763 um2 of the 9040 um2. The rest is the channels of the
+tracks, the tie ring, the straps, and the space that the column of `ibias`
+and `bias` leaves beside `drccm` and under `pmirror`.
+
+`layout/danmir2.tcl` places the drawn `danmir` as it is and the three leaves
+of the second channel around it. `nmirror`, mirrored left to right, runs
+under `danmir`, and `nibias` (mirrored) and `pdrccm` (turned by 180 degrees)
+stand to its right, so that `sensep` and `regp` with `g4p` cross a 3.5 um gap
+between them and `xp` drops straight onto the end of `nmirror`. A tap on the
+Metal4 `vcp` column of `danmir` feeds `nibias`, and `vcn` runs in the channel
+under `danmir` to the end of `nmirror`. A second tie ring and its own supply
+straps close the IP. The leaves take 11248 um2 of the 23084 um2. The long
+`nmirror` sets the width, and the area above it right of `danmir` is only
+half used.
+
+`make layout` also measures the latch-up tie distance (LU.b) and the
+wide-line spaces on every written GDS, both IPs included, and stops when
+either rule is broken. The pictures below come from `make pictures`.
+
+| `danmir` | `drccm` | `pmirror` |
+|---|---|---|
+| ![danmir](doc/danmir.png) | ![drccm](doc/drccm.png) | ![pmirror](doc/pmirror.png) |
+
+| `ibias` | `bias` | `nibias` |
+|---|---|---|
+| ![ibias](doc/ibias.png) | ![bias](doc/bias.png) | ![nibias](doc/nibias.png) |
+
+| `danmir2` | `pdrccm` |
+|---|---|
+| ![danmir2](doc/danmir2.png) | ![pdrccm](doc/pdrccm.png) |
+
+| `nmirror` |
+|---|
+| ![nmirror](doc/nmirror.png) |
+
+## Integration
+
+A chip team places each IP from these views. Every one is built from the
+sources by the command in the table, none is committed, and the GDS and LEF
+are judged by `signoff/danmir_top.toml` and `signoff/danmir2_top.toml`.
+
+| View | `danmir` | `danmir2` | Made by |
+|---|---|---|---|
+| GDS | `build/layout/danmir.gds` | `build/layout/danmir2.gds` | `make layout` |
+| LEF abstract (pins on their metal, the rest under OBS) | `build/layout/danmir.lef` | `build/layout/danmir2.lef` | `make layout` (Magic, `layout/lef.tcl`) |
+| xschem symbol | `views/danmir.sym` | `views/danmir2.sym` | in the repository |
+| LVS netlist | `build/danmir_top.spice` | `build/danmir2_top.spice` | `make netlists` |
+| extracted netlist (C only) | `build/extracted/danmir.spice` | `build/extracted/danmir2.spice` | `signoff extract signoff/danmir_top.toml danmir`, and the same with `danmir2_top` |
+| real-number model | `model/danmir_model.sv` | none yet | in the repository |
+| datasheet | `doc/datasheet.md` | `doc/datasheet.md` (section `danmir2`) | `make datasheet` |
+
+The symbols take their pins in the order of the `.subckt` lines of
+`netlist/danmir.spice` and `netlist/danmir2.spice`, and
+`tests/test_views.py` fails when they differ. The testbenches
+`views/tb_danmir.sch` and `views/tb_danmir2.sch` (typed out by
+`views/testbenches.py`) place each symbol with the bench photodiodes,
+reference and loads. `make test` netlists them with xschem and simulates
+them at tt once, with the leaves from their schematics, and checks that the
+gain of each channel is 92 to 108.
+
+| Pin | `danmir` | `danmir2` |
+|---|---|---|
+| `in` | Metal3, left | Metal3, left |
+| `out` | Metal3, right | Metal3, right |
+| `iref` | Metal3, bottom | Metal3, left |
+| `inp` | | Metal3, right |
+| `outn` | | Metal3, left |
+| `vdd` | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top |
+| `vss` | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 1.6 um, across the bottom |
+| size of the LEF | 80.1 um by 112.5 um | 147.0 um by 156.8 um |
+
+## Corner crossings
+
+The short benches of the whole circuit (`gain`, `ac`, `loop`, `step`,
+`startup`) also ran once at the crossings of the specification's ranges that
+the five corners leave out: ss at 3.6 V and -40 C, ff at 3.0 V and 105 C, and
+ff and ss transistors against wcs and bcs passives at 3.3 V and 27 C
+(`make crossings`, configuration `corners/crossings.toml`, outside CI). Every
+row was met there, on the schematic in `records/crossings-schematic.txt` and
+on the extracted IP, every leaf drawn and the track loads in, in
+`records/crossings.txt`. The worst crossing figures there are 94.8 to 105.5
+for the gain as mean -3 and +3 sigma and 66.9 degrees of phase margin, both
+at ss_3v6_cold.
+
+The same target runs the short benches of `danmir2` (`gain_p`, `ac_p`,
+`loop_p`, `step_p`, `startup_p`, `difference`, `common_mode`, `crosstalk`)
+at those crossings, configuration `corners/crossings2.toml`, recorded in
+`records/crossings2.txt` with every leaf of `danmir2` extracted and its
+track loads in. Every row was met there. The worst figures are 95.0 to 103.7
+for `gain_p` and -5.8 uA to 9.0 uA for `common_mode` as mean -3 and +3 sigma,
+and 72.3 degrees of phase margin (2 uA), all at ss_3v6_cold, and 978 kHz of
+bandwidth at ff_3v0_hot.
+
+## Model
+
+`danmir_model` (`model/danmir_model.sv`) is a real-number SystemVerilog model
+for Icarus (`-g2012`). Its output current is A(i) i through one pole p(i),
+both taken at the instantaneous photocurrent i, plus k2 (i - Idc)^2. It reads
+A and p at 20 rows from 20 nA to 2 uA, Idc and k2 from a table that
+`model/fit.py` writes. The `model` bench of `signoff/danmir.toml` makes that
+table at each corner from the extracted IP: a DC sweep for A, AC runs at 13
+currents for p (the -3 dB frequency of each), and the 1 uA plus 0.8 uA peak
+sine at 10 kHz for k2, fitted by least squares to what A and p leave
+unexplained. It then runs the model's own bench (`model/danmir_model_tb.sv`)
+and prints the gain, bandwidth and THD at 1 uA of the model beside those of
+the transistors, and `gain_error_db`, which the agreement row holds. The
+model stands for the IP together with the bench photodiode (1 pF, 100 MOhm),
+whose shunt loss is part of A at low current.
+
+`make long-thd` fits the model at tt and ss and records its THD over input
+level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
+(model figures, 64 periods a run).
 
 ## Status
 
 `signoff run` ends in `SIGNOFF PASS` on every configuration in `signoff/`:
-`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias` and `danmir2`.
-Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds
-the stretch row `gain_range`, missed at 20 nA as explained above, and the
-parts of `danmir2` not built yet: the layouts of `pdrccm`, `nmirror` and
-`nibias`, and the assembled `danmir2`.
+`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`, `danmir2`,
+`danmir2_top`, `pdrccm`, `nmirror` and `nibias`. Only `SIGNOFF PASS` is
+signed off. `signoff/pending`, which CI prints, holds one row: the stretch
+row `gain_range`, missed at 20 nA as explained above.
 
-Five planted faults are in place, each a patch that signoff applies to a copy
+Six planted faults are in place, each a patch that signoff applies to a copy
 of the project:
 
 | Patch | Slip | Caught by |
@@ -281,7 +352,8 @@ of the project:
 | `tests/faults/drccm_n2_source_via.patch` | the vss vias of N2 on the drain strips | LVS in `signoff/drccm.toml` |
 | `tests/faults/drccm_sense_to_input.patch` | the sense port of `drccm` wired to `in` in `danmir_core` | the model's own gain row `model_gain` of `signoff/danmir.toml` |
 | `tests/faults/danmir_vcp_via_on_x.patch` | in the assembled IP, the via of the `vcp` column dropped onto the `x` track it crosses | LVS in `signoff/danmir_top.toml` |
-| `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep` | the regulation row `regulation_p` of `signoff/danmir2.toml` |
+| `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep`, in the layout and the schematic | the regulation row `regulation_p` of `signoff/danmir2.toml` |
+| `tests/faults/danmir2_regp_via_on_sensep.patch` | in the assembled `danmir2`, the via of the `regp` stub dropped onto the `sensep` column it crosses | LVS in `signoff/danmir2_top.toml` |
 
 ## Use
 
@@ -300,10 +372,10 @@ The project needs these tools on the machine:
 | Command | Does |
 |---|---|
 | `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir` and `danmir2` at tt (`CORNER=ss` for another corner), into `build/char/` |
-| `make layout` | draws the four leaves and the assembled `danmir` with Magic into `build/layout/`, then measures LU.b and the wide-line spaces |
-| `make pictures` | the PNG pictures of the drawn cells and the IP in `doc/` |
-| `make wires` | extracts the IP and its leaves and writes the track loads of `netlist/wires.spice` |
-| `make test` | the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the seven leaves and the assembled `danmir` and `danmir2` with Magic into `build/layout/`, writes the LEF of each IP, then measures LU.b and the wide-line spaces |
+| `make pictures` | the PNG pictures of the drawn cells and both IPs in `doc/` |
+| `make wires` | extracts each IP and its leaves and writes the track loads of `netlist/wires.spice` and `netlist/wires2.spice` |
+| `make test` | the tests of the measurement scripts and the views (the symbols' testbenches simulated at tt), then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN of `drccm` in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN (`CELL=pdrccm` for the second channel) |
 | `make crossings` | the short benches of `danmir` and `danmir2` at the crossing corners, recorded in `records/crossings.txt` and `records/crossings2.txt` |
 | `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
@@ -315,16 +387,17 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, and `pdrccm`, `nmirror`, `nibias` of the second channel, typed out by `cells/schematics.py` |
-| `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, the track loads `wires.spice` that the benches include, and `danmir2_core` and `danmir2` |
-| `layout/` | the Magic scripts of the four leaves and of the assembled `danmir`, their shared procedures, the rule measurement and the picture writer |
+| `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, `danmir2_core` (both loops brought out) and `danmir2`, and the track loads `wires.spice` and `wires2.spice` that the benches include |
+| `layout/` | the Magic scripts of the seven leaves and of the assembled `danmir` and `danmir2`, their shared procedures, the LEF writer, the rule measurement and the picture writer |
 | `benches/` | one ngspice deck per bench, the shared bench models in `fixture.spice`, and those of the second channel in `fixture2.spice`, `load_outn.spice` and `margins_p.spice` |
 | `meas/` | measurements of settling, THD, bandwidth and epsilon |
 | `model/` | `danmir_model` and its bench, the fit, the model bench flow, its ngspice decks and the long spectra |
 | `scripts/cf_sweep.py` | the wN sweep of `drccm` and `pdrccm` |
 | `scripts/datasheet.py` | the datasheet writer |
 | `scripts/wires.py` | the track loads from the extractions |
-| `signoff/` | the configurations (`danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`, `danmir2`), the locked limits and the pending list |
+| `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top` and one a leaf), the locked limits and the pending list |
 | `corners/` | the configurations of the crossing corners of `danmir` and `danmir2`, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
-| `tests/` | the tests of the measurement scripts, and the planted faults in `tests/faults/` |
+| `views/` | the xschem symbols of both IPs and their testbenches, typed out by `views/testbenches.py` |
+| `tests/` | the tests of the measurement scripts and the views, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots, the design review table, the design notes and the layout pictures |

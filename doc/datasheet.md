@@ -144,31 +144,39 @@ bias `vcn` and the regulator bias of `pdrccm` from `vcp` of `bias`. The channels
 | `inp` | input | sources the current of the second photodiode, and sits at the VSG of the input device under `vdd` |
 | `outn` | output | sinks 100 times the current out of `inp` |
 
-The benches return the second photodiode to `vdd`, the mirror of the first, so that its 100 MOhm shunt sees the VSG of the input device as the first one sees its VGS, and takes current from the pin as the first one does. A photodiode at `inp` that is reverse-biased to `vss` instead adds V(inp)/100 MOhm to the current out of `inp`. With V(inp) of 2.11 V to 2.96 V at 1 uA over the corners (`vinp` of the `gain_p` bench in `signoff run signoff/danmir2.toml`, extracted, `pdrccm`, `nmirror` and `nibias` from schematic), that is 21 nA to 30 nA, and 2.11 uA to 2.96 uA more current sunk at `outn`.
+The benches return the second photodiode to `vdd`, the mirror of the first, so that its 100 MOhm shunt sees the VSG of the input device as the first one sees its VGS, and takes current from the pin as the first one does. A photodiode at `inp` that is reverse-biased to `vss` instead adds V(inp)/100 MOhm to the current out of `inp`. With V(inp) of 2.11 V to 2.96 V at 1 uA over the corners (`vinp` of the `gain_p` bench in `signoff run signoff/danmir2.toml`, extracted), that is 21 nA to 30 nA, and 2.11 uA to 2.96 uA more current sunk at `outn`.
 
 ### Results of danmir2
 
 Every figure below comes from one run of `signoff run signoff/danmir2.toml`, whose files are in `build/signoff/danmir2`, at the five corners of `danmir`. The run ended in `SIGNOFF PASS`.
 
-`drccm`, `pmirror`, `ibias` and `bias` are drawn, and every bench simulates their extracted netlists with `pdrccm`, `nmirror` and `nibias` from their schematics. Every row is the project's own.
+Every cell is drawn, and every bench simulates the extracted netlists of `drccm`, `pmirror`, `ibias`, `bias`, `pdrccm`, `nmirror` and `nibias`. Every row is the project's own.
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| `gain_p`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 94.88 to 102.3 | 94.26 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
-| `regulation_p`: V(yp) - V(inp) at 1 uA: VSG of M3 against VSD of M1 at the built wN (own row) | -10 to 10 | -0.9172 | -1.832 (ff) | mV | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `gain_p` | met |
-| `bandwidth_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1130 | 945.9 (ss_hot) | kHz | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `ac_p` | met |
-| `noise_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4698 | 0.4938 (ff) | nA rms | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `noise_p` | met |
-| `thd_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -48.14 | -46.40 (ss_hot) | dB | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `thd_p` | met |
-| `phase_margin_p`: phase margin of the pdrccm regulation loop from 20 nA to 2 uA (own row) | >= 45 | 76.46 to 82.41 | 75.33 (ff_cold iin=2u) | deg | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `loop_p` | met |
-| `settling_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 0.7951 | 0.9630 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `step_p` | met |
-| `startup_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 1.574 | 1.671 (ss_hot) | us | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
-| `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `transfer_p` | met |
-| `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `difference` | met |
-| `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.082 to 6.891 | 8.139 (ff_cold, 3sigma of 30 samples) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `common_mode` | met |
-| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0.00003380 to 0.0003335 | 0.0003596 (ss) | % | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `crosstalk` | met |
-| `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `startup_p` | met |
-| `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009329 (ss, sigma/mean of 30 samples) |  | extracted, `pdrccm`, `nmirror` and `nibias` from schematic | `nmirror_ratio` | met |
+| `gain_p`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.39 to 103.2 | 94.89 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_p` | met |
+| `regulation_p`: V(yp) - V(inp) at 1 uA: VSG of M3 against VSD of M1 at the built wN (own row) | -10 to 10 | -0.9172 | -1.832 (ff) | mV | extracted | `gain_p` | met |
+| `bandwidth_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1143 | 956.2 (ss_hot) | kHz | extracted | `ac_p` | met |
+| `noise_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4691 | 0.4930 (ff) | nA rms | extracted | `noise_p` | met |
+| `thd_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -48.24 | -46.50 (ss_hot) | dB | extracted | `thd_p` | met |
+| `phase_margin_p`: phase margin of the pdrccm regulation loop from 20 nA to 2 uA (own row) | >= 45 | 73.33 to 79.93 | 71.40 (ff_cold iin=2u) | deg | extracted | `loop_p` | met |
+| `settling_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 0.7879 | 0.9537 (ss_hot) | us | extracted | `step_p` | met |
+| `startup_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 1.603 | 1.688 (ss_hot) | us | extracted | `startup_p` | met |
+| `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_p` | met |
+| `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted | `difference` | met |
+| `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.549 to 7.838 | 9.202 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode` | met |
+| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0 | 0 (tt) | % | extracted | `crosstalk` | met |
+| `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted | `startup_p` | met |
+| `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009475 (ss, sigma/mean of 30 samples) |  | extracted | `nmirror_ratio` | met |
 
-The step response of `outn` for a step from 0.1 uA to 1 uA at `inp` at 40 us comes from the `step_p` bench (`spec/step_p/CORNER/step.txt` of the same run, extracted, `pdrccm`, `nmirror` and `nibias` from schematic).
+The step response of `outn` for a step from 0.1 uA to 1 uA at `inp` at 40 us comes from the `step_p` bench (`spec/step_p/CORNER/step.txt` of the same run, extracted).
 
 ![step response of the second channel](step_p.png)
+
+### Layout of danmir2
+
+The pictures of the drawn leaves of the second channel come from `make pictures`, and `danmir2` is the assembled IP.
+
+| `pdrccm` | `nmirror` | `nibias` | `danmir2` |
+|---|---|---|---|
+| ![pdrccm](pdrccm.png) | ![nmirror](nmirror.png) | ![nibias](nibias.png) | ![danmir2](danmir2.png) |
