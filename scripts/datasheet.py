@@ -25,6 +25,8 @@ BEGIN = "<!-- results: written by make datasheet -->"
 END = "<!-- end of results -->"
 BEGIN2 = "<!-- results of danmir2: written by make datasheet -->"
 END2 = "<!-- end of results of danmir2 -->"
+BEGIN3 = "<!-- results of the zero-bias connection: written by make datasheet -->"
+END3 = "<!-- end of results of the zero-bias connection -->"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 LONG_THD_HEADER = ["level_a", "peak_a", "freq_hz", "periods", "thd_db", "status"]
 
@@ -33,6 +35,7 @@ JUDGED = re.compile(r"(?P<value>-?\d[\d.]*(?:e[-+]?\d+)?) (?:(?P<unit>[^()]*) )?
 STRETCH = re.compile(r"stretch row (?P<name>\S+), (?P<status>met|missed|measured)(?: on the schematic)?: (?P<text>.*)")
 
 CURVES2 = {"step": ("step_p", "step.txt", ["time", "iout"])}
+CURVES3 = {"dc": ("transfer_zb", "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"])}
 CURVES = {
     "dc": ("model", "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"]),
     "ac": ("ac", "ac.txt", ["frequency", "gain"]),
@@ -104,6 +107,36 @@ bias `vcn` and the regulator bias of `pdrccm` from `vcp` of `bias`. The channels
 | `in`, `out`, `iref`, `vdd`, `vss` | | as in `danmir` |
 | `inp` | input | sources the current of the second photodiode, and sits at the VSG of the input device under `vdd` |
 | `outn` | output | sinks 100 times the current out of `inp` |"""
+
+DESCRIPTION3 = """\
+## Zero-bias photodiode return
+
+With the photodiode returned to `vss`, it sits forward-biased by V(in), the VGS of the input device, and its
+100 MOhm shunt takes V(in)/100 MOhm, about a quarter of the current at 20 nA. `pdbias` is a separate small IP,
+placed beside `danmir`, whose output `pdb` holds the return terminal of the photodiode at V(in). The photodiode
+then sits at zero bias, its shunt takes only the offset of the buffer over 100 MOhm, and its 1 pF is bootstrapped
+up to the bandwidth of the buffer. `pdbias` is a two-stage amplifier: a PMOS input pair with an NMOS mirror load,
+then an NMOS stage under a cascoded PMOS source, Miller-compensated, biased from its own 1 uA reference. `fb`, its
+inverting input, is joined to `pdb` at the photodiode, so the loop closes there.
+
+```
+                 +-----------------------------+
+   vdd ----------+                             |---- pdb ----+
+   iref2 ------->|   pdbias   two-stage        |             |
+                 |   buffer, PMOS input pair   |<--- fb -----+  (joined at
+                 |   sense                     |             |   the photodiode)
+                 +----+------------------------+          photodiode
+                      |                                   Ipd, 1 pF, 100 MOhm
+                      +------------- in (danmir) <-----------+
+```
+
+| Pin | Direction | Use |
+|---|---|---|
+| `sense` | input | joined to `in` of `danmir` |
+| `fb` | input | inverting input, joined to `pdb` at the photodiode |
+| `pdb` | output | drives the return terminal of the photodiode and sources its current |
+| `iref` | input | sinks its own 1 uA reference current |
+| `vdd`, `vss` | supply | as for `danmir` |"""
 
 
 class DatasheetError(Exception):
@@ -219,6 +252,21 @@ def read_log_figures(path, names):
     if missing:
         raise DatasheetError(f"{path}: no line for {', '.join(missing)}")
     return figures
+
+
+def read_log_series(path, name):
+    """Every value printed under one name, in the order of the log."""
+    values = []
+    for line in read_text(path).splitlines():
+        found, equals, value = line.partition(" = ")
+        if equals and found.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise DatasheetError(f"{path}: does not parse: {line!r}") from None
+    if not values:
+        raise DatasheetError(f"{path}: no line for {name}")
+    return values
 
 
 def read_long_thd(records, corners):
@@ -342,6 +390,19 @@ def plot_gain(curves, corners, title):
     axes.plot([], [], color="black", linestyle="--", label="ai_pin")
     plain_log_ticks(axes.xaxis)
     return png(figure, axes, "photodiode current Ipd (uA)", "current gain (A/A)", 2)
+
+
+def plot_connections(vss, zero_bias, corners, title):
+    figure, axes, colors = new_plot(title, corners)
+    for corner, color in colors.items():
+        for curves, style in ((zero_bias, "-"), (vss, "--")):
+            ipd, iout, _ = curves["dc", corner].T
+            axes.semilogx(ipd * 1e6, iout / ipd, color=color, linestyle=style,
+                          label=corner if style == "-" else None)
+    axes.plot([], [], color="black", label="zero bias")
+    axes.plot([], [], color="black", linestyle="--", label="to vss")
+    plain_log_ticks(axes.xaxis)
+    return png(figure, axes, "photodiode current Ipd (uA)", "photodiode-referred gain ai (A/A)", 2)
 
 
 def plot_spectrum(curves, corners, title, name, ylabel, scale=1, bandwidth=None):
@@ -508,6 +569,32 @@ def second_channel(config, verdict, judged, typical, vinp, run, pictures=()):
     ] if pictures else []))
 
 
+def zero_bias(config, verdict, judged, typical, low, run, run_vss, pictures=()):
+    """The section of the zero-bias connection. low holds, a corner each, the gain at 20 nA
+    with the photodiode to vss and at zero bias."""
+    command = f"signoff run {config['path']}"
+    view = view_of(config)
+    rows = [[corner, number(vss), number(zero)] for corner, (vss, zero) in low.items()]
+    parts = [
+        DESCRIPTION3,
+        "### Results of the zero-bias connection",
+        f"Every figure below comes from one run of `{command}`, whose files are in `{run}`, at the five corners "
+        f"of `danmir`. The run ended in `SIGNOFF {verdict}`." + " Only `SIGNOFF PASS` is signed off." * (verdict != "PASS"),
+        views_text(config) + " Every row is the project's own.",
+        results_table(config, judged, typical),
+        "The photodiode-referred gain at 20 nA in both connections, from the last level of `transfer` in the run of "
+        f"`danmir` in `{run_vss}` and of `transfer_zb` in `{run}`:",
+        table(["Corner", "ai at 20 nA, photodiode to vss", "ai at 20 nA, zero bias"], rows),
+        "The next plot shows the photodiode-referred gain against the photodiode current in both connections, from "
+        "the DC sweep of the `model` bench of `danmir` (dashed) and of `transfer_zb` (solid).",
+        "![gain in both connections](gain_zb.png)",
+    ]
+    if pictures:
+        parts += ["### Layout of pdbias", table([f"`{cell}`" for cell in pictures],
+                                                [[f"![{cell}]({cell}.png)" for cell in pictures]])]
+    return "\n\n".join(parts)
+
+
 def replace_block(text, block, path, begin=BEGIN, end=END):
     between = re.compile(f"(?<=^{re.escape(begin)}\n).*?(?=^{re.escape(end)}$)", re.DOTALL | re.MULTILINE)
     if len(between.findall(text)) != 1 or text.count(begin) != 1 or text.count(end) != 1:
@@ -515,12 +602,14 @@ def replace_block(text, block, path, begin=BEGIN, end=END):
     return between.sub(lambda _: block, text)
 
 
-def generate(run, records, doc, readme, config, run2=None, config2=None):
+def generate(run, records, doc, readme, config, run2=None, config2=None, run3=None, config3=None):
     run, doc, readme = Path(run), Path(doc), Path(readme)
     config = load_config(config)
     corners = [corner["name"] for corner in config["corners"]]
     if (run2 is None) != (config2 is None):
         raise DatasheetError("the run and the configuration of danmir2 go together")
+    if (run3 is None) != (config3 is None):
+        raise DatasheetError("the run and the configuration of the zero-bias connection go together")
 
     # every input is read before anything is written
     verdict, judged = read_report(run / "report.json", config)
@@ -564,6 +653,31 @@ def generate(run, records, doc, readme, config, run2=None, config2=None):
         title2 = f"signoff run {config2['path']}, {view_of(config2).replace('`', '')}"
         extra[doc / "step_p.png"] = plot_step(curves2, corners2, title2)
 
+    # the zero-bias connection, where its run is given
+    if config3 is not None:
+        run3, config3 = Path(run3), load_config(config3)
+        corners3 = [corner["name"] for corner in config3["corners"]]
+        verdict3, judged3 = read_report(run3 / "report.json", config3)
+        typical3 = read_typical(run3 / "spec" / "values.csv")
+        curves3 = read_curves(run3 / "spec", corners3, CURVES3)
+        missing = [corner for corner in corners3 if corner not in corners]
+        if missing:
+            raise DatasheetError(f"{config3['path']}: corners {', '.join(missing)} are not in {config['path']}")
+        low = {corner: (read_log_series(run / "spec/transfer" / corner / "run.log", "ai")[-1],
+                        read_log_series(run3 / "spec/transfer_zb" / corner / "run.log", "ai")[-1])
+               for corner in corners3}
+        pictures3 = [cell for cell in config3["layouts"] if cell not in config["layouts"]]
+        for cell in pictures3:
+            picture = doc / f"{cell}.png"
+            if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
+                raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+        text += "\n" + zero_bias(config3, verdict3, judged3, typical3, low, run3, run, pictures3) + "\n"
+        block3 = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config3['path']}` in `{run3}` ended in "
+                  f"`SIGNOFF {verdict3}`.\n\n{results_table(config3, judged3, typical3)}\n\n")
+        readme_text = replace_block(readme_text, block3, readme, BEGIN3, END3)
+        title3 = f"signoff run {config3['path']} and {config['path']}, {view_of(config3).replace('`', '')}"
+        extra[doc / "gain_zb.png"] = plot_connections(curves, curves3, corners3, title3)
+
     title = f"signoff run {config['path']}, {view_of(config).replace('`', '')}"
     files = {
         doc / "datasheet.md": text,
@@ -594,6 +708,8 @@ def main():
     parser.add_argument("--config", default="signoff/danmir.toml", help="signoff configuration of the run")
     parser.add_argument("--run2", help="folder of the last signoff run of danmir2")
     parser.add_argument("--config2", help="signoff configuration of that run")
+    parser.add_argument("--run3", help="folder of the last signoff run of the zero-bias connection")
+    parser.add_argument("--config3", help="signoff configuration of that run")
     try:
         written = generate(**vars(parser.parse_args()))
     except DatasheetError as error:

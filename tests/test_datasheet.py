@@ -305,3 +305,63 @@ def test_second_channel_without_its_leaf_picture_writes_nothing(project2, tmp_pa
     with pytest.raises(datasheet.DatasheetError, match="pdrccm.png"):
         generate(project2)
     assert snapshot(project2) == before
+
+
+# the zero-bias connection
+
+CONFIG3 = "tests/cases/datasheet/danmir_zb.toml"
+VIEW3 = "extracted, `pdbias` from schematic"
+README3 = README2 + f"\n{datasheet.BEGIN3}\nold table of the zero-bias connection\n{datasheet.END3}\n"
+
+
+@pytest.fixture
+def project3(project2, tmp_path):
+    run3 = tmp_path / "run3"
+    (run3 / "spec").mkdir(parents=True)
+    shutil.copy(CASE / "report3.json", run3 / "report.json")
+    shutil.copy(CASE / "values3.csv", run3 / "spec/values.csv")
+    ipd = np.geomspace(20e-9, 2e-6, 20)
+    # levels 2 uA, 1 uA, 200 nA, 20 nA; the last one is the gain at 20 nA
+    for corner, low_vss, low_zero in (("tt", 76.9, 99.9), ("ss", 71.2, 99.2)):
+        (project2["run"] / "spec/transfer" / corner).mkdir(parents=True)
+        (project2["run"] / "spec/transfer" / corner / "run.log").write_text(
+            "".join(f"ai_pin = 100.5\nai = {value}\n" for value in (100.1, 99.9, 97.0, low_vss)))
+        (run3 / "spec/transfer_zb" / corner).mkdir(parents=True)
+        (run3 / "spec/transfer_zb" / corner / "run.log").write_text(
+            "".join(f"ai = {value}\nai_pin = 100.4\noffset_mv = 1.0\n" for value in (100.3, 100.2, 100.0, low_zero)))
+        write_wrdata(run3 / "spec/transfer_zb" / corner / "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"],
+                     np.column_stack([ipd, 100 * ipd, ipd]))
+    project2["readme"].write_text(README3)
+    return project2 | {"run3": run3, "config3": CONFIG3}
+
+
+def test_zero_bias_lands_in_its_own_block(project3):
+    generate(project3)
+    rows = results_after(project3, datasheet.BEGIN3)
+    assert rows == {
+        "gain_zb": ["97 to 103", "99.80 to 100.1", "99.20 (ss)", "A/A", VIEW3, "`transfer_zb`", "met"],
+        "offset_zb": ["-10 to 10", "1.200", "-6.500 (ss)", "mV", VIEW3, "`gain_zb`", "met"],
+    }
+    text = (project3["doc"] / "datasheet.md").read_text().split("## Zero-bias photodiode return")[1]
+    assert "| tt | 76.90 | 99.90 |" in text and "| ss | 71.20 | 99.20 |" in text
+    assert (project3["doc"] / "gain_zb.png").read_bytes().startswith(datasheet.PNG_SIGNATURE)
+
+
+BROKEN3 = {
+    "no zero-bias report": lambda paths: (paths["run3"] / "report.json").unlink(),
+    "no transfer log of danmir": lambda paths: (paths["run"] / "spec/transfer/ss/run.log").unlink(),
+    "no gain in the zero-bias log": lambda paths: (paths["run3"] / "spec/transfer_zb/tt/run.log").write_text(
+        "ai_pin = 100\n"),
+    "no zero-bias curve": lambda paths: (paths["run3"] / "spec/transfer_zb/ss/dc.txt").unlink(),
+    "no zero-bias markers": lambda paths: paths["readme"].write_text(README2),
+    "configuration without run": lambda paths: paths.update(run3=None),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN3)
+def test_broken_zero_bias_input_writes_nothing(project3, case):
+    BROKEN3[case](project3)
+    before = snapshot(project3)
+    with pytest.raises(datasheet.DatasheetError):
+        generate(project3)
+    assert snapshot(project3) == before

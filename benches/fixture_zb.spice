@@ -1,0 +1,14 @@
+* bench models of the zero-bias connection: supply, both references, load,
+* and the photodiode between in and the joint pdj of pdb and fb. The deck
+* adds Ipd from pdj into node pd, and pdbias with its reference on iref2.
+.include supply.spice
+
+* reference current of pdbias
+Iref2 vdd iref2 1u
+Rref2 vdd iref2 100meg
+Cref2 vdd iref2 1p
+
+* photodiode: shunt and junction capacitance across it, 0 V probe into the pin
+Rpd pd pdj 100meg
+Cpd pd pdj 1p
+Vpin pd in 0
