@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := drccm pmirror ibias bias
 CELLS2 := pdrccm nmirror nibias
+CELLS3 := pdbias
 IPS := danmir danmir2
 LAYOUTS := $(CELLS) $(CELLS2) $(IPS)
 BENCHES := gain transfer ac thd noise loop step startup
@@ -33,8 +34,8 @@ build/packages.stamp: requirements.txt
 	@touch $@
 
 # leaf netlists from xschem
-netlists: $(CELLS:%=build/xschem/%.spice) $(CELLS2:%=build/xschem/%.spice) build/leaves.spice \
-  build/leaves2.spice build/danmir_top.spice build/danmir2_top.spice
+netlists: $(CELLS:%=build/xschem/%.spice) $(CELLS2:%=build/xschem/%.spice) $(CELLS3:%=build/xschem/%.spice) \
+  build/leaves.spice build/leaves2.spice build/leaves3.spice build/danmir_top.spice build/danmir2_top.spice
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -47,6 +48,10 @@ build/leaves.spice: $(CELLS:%=build/xschem/%.spice)
 
 # the leaves of the second channel, the same way
 build/leaves2.spice: $(CELLS2:%=build/xschem/%.spice)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
+
+# the zero-bias photodiode return, the same way
+build/leaves3.spice: $(CELLS3:%=build/xschem/%.spice)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $^ > $@
 
 # the whole IP for its LVS: the leaves, danmir_core and danmir, with no wire loads

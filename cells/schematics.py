@@ -7,6 +7,8 @@ from pathlib import Path
 
 NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
+CAP = "sg13g2_pr/cap_cmim.sym"
+RES = "sg13g2_pr/rppd.sym"
 
 Group = namedtuple("Group", "label symbol w l units reason fingers", defaults=(1,))
 
@@ -19,7 +21,8 @@ def names(prefix, count):
     return [f"{prefix}_{index}" for index in range(count)]
 
 
-# device table, units are (name, drain, gate, source, bulk)
+# device table, units are (name, drain, gate, source, bulk) for MOS,
+# (name, plus, minus) for cap_cmim and (name, plus, minus, body) for rppd
 DEVICES = {
     "drccm": [
         Group("N1", NMOS, "6u", "3u", [
@@ -121,6 +124,54 @@ DEVICES = {
             ("NC", "ncd", "sensep", "vss", "vss"),
         ], "one fifth of the W/L of a Q unit, so IB = 2 Ip\nruns at the density of Q1 and shares vcn"),
     ],
+    "pdbias": [
+        Group("NR", NMOS, "2u", "4u", array("NR", 2, "iref", "iref", "vss", "vss"),
+              "diode on the 1 uA reference"),
+        Group("NB", NMOS, "2u", "4u", [
+            ("NB_0", "vbc", "iref", "nbs", "vss"),
+            ("NB_1", "nbs", "iref", "vss", "vss"),
+        ], "two units in series, 0.25 uA\ninto the PMOS bias branch"),
+        Group("PB", PMOS, "2u", "4u", [
+            ("PB_0", "pbs", "vbp", "vdd", "vdd"),
+            ("PB_1", "vbp", "vbp", "pbs", "vdd"),
+        ], "two units in series at 0.25 uA,\nso a PT or PO unit takes 0.5 uA"),
+        Group("PBC", PMOS, "2u", "2u", [("PBC", "vbc", "vbc", "vbp", "vdd")],
+              "stacked diode, cascode gate\none VSG under vbp"),
+        Group("PT", PMOS, "2u", "4u", array("PT", 4, "tail", "vbp", "vdd", "vdd"),
+              "2 uA tail, 1 uA a side sets gm of\nthe pair and with CC the loop's crossover"),
+        Group("PS, PF", PMOS, "15u", "1u", [
+            ("PS_0", "o1", "sense", "tail", "tail"),
+            ("PF_0", "d3", "fb", "tail", "tail"),
+            ("PF_1", "d3", "fb", "tail", "tail"),
+            ("PS_1", "o1", "sense", "tail", "tail"),
+        ], "input pair, 30 um2 a side in two units for a\ncommon centroid, 1.2 mV sigma, own well on tail"),
+        Group("NS, NF", NMOS, "6u", "3u", [
+            ("NS_0", "o1", "d3", "vss", "vss"),
+            ("NF_0", "d3", "d3", "vss", "vss"),
+            ("NF_1", "d3", "d3", "vss", "vss"),
+            ("NS_1", "o1", "d3", "vss", "vss"),
+        ], "mirror load, 36 um2 a side for about 1.4 mV sigma,\nsmall enough to keep its pole near 17 MHz"),
+        Group("PD", PMOS, "15u", "1u", array("PD", 2, "tail", "tail", "tail", "tail"),
+              "end dummies of the pair"),
+        Group("ND", NMOS, "6u", "3u", array("ND", 2, "vss", "vss", "vss", "vss"),
+              "end dummies of the mirror"),
+        Group("PO", PMOS, "2u", "4u", array("PO", 8, "ns", "vbp", "vdd", "vdd"),
+              "4 uA source, so NO keeps 2 uA\nand its gm at Ipd = 2 uA"),
+        Group("PC", PMOS, "8u", "2u", array("PC", 2, "pdb", "vbc", "ns", "vdd"),
+              "cascode of PO, so neither sees 3.3 V\nwith pdb at 0.3 V and vdd at 3.6 V"),
+        Group("NO", NMOS, "10u", "1u", array("NO", 2, "pdb", "o1", "vss", "vss"),
+              "second stage, VGS near that of NF\nat 2 uA, short for a low gate load"),
+        Group("RZ", RES, "1u", "60u", [
+            ("RZ_0", "o1", "rz1", "vss"),
+            ("RZ_1", "rz1", "rz2", "vss"),
+            ("RZ_2", "rz2", "rz3", "vss"),
+            ("RZ_3", "rz3", "rz4", "vss"),
+            ("RZ_4", "rz4", "rz5", "vss"),
+            ("RZ_5", "rz5", "nz", "vss"),
+        ], "nulling resistor, about 93 kOhm,\nzero in the left half plane"),
+        Group("CC", CAP, "18u", "18u", [("CC", "nz", "pdb")],
+              "Miller capacitor, 0.5 pF"),
+    ],
 }
 
 # ports in the order of the .subckt line
@@ -135,6 +186,8 @@ PORTS = {
                ("sensep", "opin"), ("vdd", "iopin")],
     "nmirror": [("xp", "ipin"), ("outn", "opin"), ("vcn", "ipin"), ("vss", "iopin")],
     "nibias": [("sensep", "ipin"), ("regp", "opin"), ("vcp", "ipin"), ("vcn", "opin"),
+               ("vdd", "iopin"), ("vss", "iopin")],
+    "pdbias": [("sense", "ipin"), ("fb", "ipin"), ("pdb", "opin"), ("iref", "ipin"),
                ("vdd", "iopin"), ("vss", "iopin")],
 }
 
@@ -166,6 +219,13 @@ LAYOUT = {
     ],
     "nibias": [
         [[["PV", "PI"], ["NV", "NI"]], [["NIm"]], [["NB", "ND"], ["NA", "NC"]]],
+    ],
+    "pdbias": [
+        [[names("NR", 2)], [["PB_0"], ["PB_1"], ["PBC"], ["NB_0"], ["NB_1"]],
+         [names("PT", 4), ["PS_0", "PF_0", "PF_1", "PS_1"], ["NS_0", "NF_0", "NF_1", "NS_1"]],
+         [names("PD", 2)], [names("ND", 2)]],
+        [[names("PO", 8), names("PC", 2), names("NO", 2)],
+         [[name] for name in names("RZ", 6)] + [["CC"]]],
     ],
 }
 
@@ -234,6 +294,13 @@ class Sheet:
             f"C {{{group.symbol}}} {x} {y} 0 0 {{name={name}\nl={group.l}\nw={group.w}\n"
             f"ng={group.fingers}\nm=1\nmodel={model}\nspiceprefix=X\n}}")
 
+    def passive(self, group, unit, x, y):
+        model = Path(group.symbol).stem
+        body = f"body={unit[3]}\nb=0\n" if group.symbol == RES else ""
+        self.instances.append(
+            f"C {{{group.symbol}}} {x} {y} 0 0 {{name={unit[0]}\nw={group.w}\nl={group.l}\n"
+            f"{body}m=1\nmodel={model}\nspiceprefix=X\n}}")
+
     def render(self):
         header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         wires = [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for (x1, y1), (x2, y2), net in self.segments]
@@ -241,15 +308,16 @@ class Sheet:
 
 
 def pin_nets(group, unit):
+    if group.symbol in (CAP, RES):
+        return unit[1], None, unit[2], None
     _, drain, gate, source, bulk = unit
     if group.symbol == NMOS:
         return drain, gate, source, bulk
     return source, gate, drain, bulk
 
 
-def draw_unit(sheet, group, unit, x, y, above, below):
+def draw_mos(sheet, group, unit, x, y):
     name, _, gate, source, bulk = unit
-    top, _, bottom, _ = pin_nets(group, unit)
     sheet.mos(group, name, x, y)
     sheet.label(x - 20, y, gate, False)
 
@@ -260,6 +328,16 @@ def draw_unit(sheet, group, unit, x, y, above, below):
     else:
         sheet.wire(x + 20, y, x + 20 + BULK_WIRE, y, bulk)
         sheet.label(x + 20 + BULK_WIRE, y, bulk, True)
+
+
+def draw_unit(sheet, group, unit, x, y, above, below):
+    top, _, bottom, _ = pin_nets(group, unit)
+
+    # two-terminal devices sit on the drain and source column of a MOS unit
+    if group.symbol in (CAP, RES):
+        sheet.passive(group, unit, x + 20, y)
+    else:
+        draw_mos(sheet, group, unit, x, y)
 
     if above is None:
         sheet.wire(x + 20, y - 30, x + 20, y - 30 - STUB, top)

@@ -1,0 +1,101 @@
+* loop_zb: gain of the pdbias follower loop, Tian's probe between pdb and the photodiode
+.include ../netlist/danmir.spice
+.include ../build/leaves.spice
+.include ../build/leaves3.spice
+.include ../netlist/wires.spice
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3
+.param iin=1u
+
+* supply and both references
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Iref vdd iref 1u
+Rref vdd iref 100meg
+Cref vdd iref 1p
+Iref2 vdd iref2 1u
+Rref2 vdd iref2 100meg
+Cref2 vdd iref2 1p
+
+* photodiode from the joint pdj into in, with its shunt, capacitance and probe
+Ipd pdj pd {iin}
+Rpd pd pdj 100meg
+Cpd pd pdj 1p
+Vpin pd in 0
+
+* output load
+Vout out outp 0
+XRload outp load 0 rppd w=1u l=7.51u b=0
+Vload load 0 1.0
+XCload outp 0 cap_cmim w=18.26u l=18.26u
+
+* fb is joined to pdb only through the probe, at the photodiode
+Xdut vdd 0 in out iref danmir
+Xpdbias in pdj pdb iref2 vdd 0 pdbias
+
+* probe sources, both zero at DC so that the operating point is the closed loop
+Vprobe pdj pdb dc 0 ac 0
+Iprobe 0 pdb dc 0 ac 0
+
+.control
+set num_threads=1
+
+* closed-loop operating point
+op
+let offset_mv = 1000 * (v(pdb) - v(in))
+let in_v = v(in)
+echo "offset_mv = $&offset_mv"
+echo "in_v = $&in_v"
+
+* voltage injection
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1 10g
+let tv = -v(pdb)/v(pdj)
+set voltage_plot = $curplot
+
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 10g
+let ti = -(1 + i(vprobe))/i(vprobe)
+
+* loop gain from both runs (Tian's result, written in Middlebrook's form)
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tdc_db = tdb[0]
+let tdc_real = real(t[0])
+
+* A failed meas keeps the preset value, so the presets are chosen to fail
+* the checks below.
+let ugf_hz = 0
+let phase_ugf = 1e9
+meas ac ugf_hz when tdb=0 fall=1
+if ugf_hz > 0
+  meas ac phase_ugf find tph at=$&ugf_hz
+end
+
+* highest gain above the crossing, which must stay below unity
+let above = real(frequency) gt ugf_hz
+let late_db = vecmax(above*(tdb + 1000)) - 1000
+
+if tdc_real > 0 & ugf_hz > 0 & phase_ugf < 1e8 & late_db < 0
+  let pm_deg = 180 + phase_ugf
+  let ugf_khz = ugf_hz/1e3
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_khz = $&ugf_khz"
+  echo "tdc_db = $&tdc_db"
+else
+  echo "pm_deg = failed"
+  echo "ugf_khz = failed"
+  echo "tdc_db = failed"
+  quit 1
+end
+.endc
+
+.end
