@@ -11,26 +11,9 @@
 .param vdd=3.3
 .param iin=1u
 
-* supply and both references
-Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Iref vdd iref 1u
-Rref vdd iref 100meg
-Cref vdd iref 1p
-Iref2 vdd iref2 1u
-Rref2 vdd iref2 100meg
-Cref2 vdd iref2 1p
-
-* photodiode from the joint pdj into in, with its shunt, capacitance and probe
+* supply, both references, load, and the photodiode from the joint pdj into in
+.include fixture_zb.spice
 Ipd pdj pd {iin}
-Rpd pd pdj 100meg
-Cpd pd pdj 1p
-Vpin pd in 0
-
-* output load
-Vout out outp 0
-XRload outp load 0 rppd w=1u l=7.51u b=0
-Vload load 0 1.0
-XCload outp 0 cap_cmim w=18.26u l=18.26u
 
 * fb is joined to pdb only through the probe, at the photodiode
 Xdut vdd 0 in out iref danmir
