@@ -15,10 +15,12 @@ LAYOUTS := $(CELLS) $(CELLS2) $(IPS)
 BENCHES := gain transfer ac thd noise loop step startup
 BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
   crosstalk nmirror_ratio
+BENCHES3 := transfer_zb gain_zb ac_zb loop_zb step_zb startup_zb noise_zb thd_zb open_zb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
 SHORT_BENCHES2 := gain_p ac_p loop_p step_p startup_p difference common_mode crosstalk
+SHORT_BENCHES3 := gain_zb ac_zb loop_zb step_zb startup_zb open_zb
 LONG_THD_CORNERS := tt ss
 
 .PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings model long-thd datasheet clean
@@ -105,8 +107,8 @@ wires: netlists layout
 	$(PYTHON) scripts/wires.py --ip danmir2 --extracted build/extracted --out netlist/wires2.spice \
 	  --run "make wires (signoff extract of danmir2 in signoff/danmir2_top.toml and of its leaves in signoff/danmir2.toml)"
 
-# every bench of danmir and danmir2 once at one corner, through the sign-off
-# tool's own runner
+# every bench of danmir, danmir2 and the zero-bias connection once at one
+# corner, through the sign-off tool's own runner
 characterise: netlists layout
 	@mkdir -p build/char
 	@{ for bench in $(BENCHES); do \
@@ -114,6 +116,9 @@ characterise: netlists layout
 	done; \
 	for bench in $(BENCHES2); do \
 	  signoff sim signoff/danmir2.toml $$bench --corner $(CORNER) || exit 1; \
+	done; \
+	for bench in $(BENCHES3); do \
+	  signoff sim signoff/danmir_zb.toml $$bench --corner $(CORNER) || exit 1; \
 	done; } 2>&1 | tee build/char/$(CORNER).txt
 
 # short benches at the crossings of the specification's ranges, recorded with
@@ -121,7 +126,8 @@ characterise: netlists layout
 crossings: netlists layout
 	@$(call crossing_runs,corners/crossings.toml,$(SHORT_BENCHES)) | tee records/crossings.txt
 	@$(call crossing_runs,corners/crossings2.toml,$(SHORT_BENCHES2)) | tee records/crossings2.txt
-	@! grep -q '^exit [1-9]' records/crossings.txt records/crossings2.txt
+	@$(call crossing_runs,corners/crossings_zb.toml,$(SHORT_BENCHES3)) | tee records/crossings_zb.txt
+	@! grep -q '^exit [1-9]' records/crossings.txt records/crossings2.txt records/crossings_zb.txt
 
 define crossing_runs
 { echo "$$ make crossings"; \
@@ -146,10 +152,12 @@ long-thd: netlists layout
 	done; exit $$status
 
 # the datasheet and the README's results tables, from the last full sign-off
-# runs of signoff/danmir.toml and signoff/danmir2.toml and the records
+# runs of signoff/danmir.toml, signoff/danmir2.toml and signoff/danmir_zb.toml
+# and the records
 datasheet: | packages
 	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md \
-	  --run2 build/signoff/danmir2 --config2 signoff/danmir2.toml
+	  --run2 build/signoff/danmir2 --config2 signoff/danmir2.toml \
+	  --run3 build/signoff/danmir_zb --config3 signoff/danmir_zb.toml
 
 cf-sweep: netlists | packages
 	$(PYTHON) scripts/cf_sweep.py --cell $(CELL) --corner $(CORNER)

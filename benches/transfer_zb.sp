@@ -62,11 +62,11 @@ let offset_mv = 1000 * offset_20n
 let ishunt_na = 1e9 * shunt_20n
 print ai ai_pin offset_mv ishunt_na
 
-* the gain against the photodiode current, swept down from 2 uA
+* the gain against the photodiode current, swept from 20 nA
 set wr_singlescale
 set wr_vecnames
 save i(vout) i(vpin)
-dc Ipd 2u 20n -2n
+dc Ipd 20n 2u 2n
 wrdata dc.txt i(vout) i(vpin)
 .endc
 .end

@@ -402,3 +402,74 @@ Open observations of the second channel
   voltage ``vcp``, which carries no current into ``nibias``, and the ideal
   supply of the benches, so the row shows that no other path was drawn, not
   what a real supply impedance would add.
+
+Zero-bias return
+----------------
+
+The figures of the first cut of ``pdbias`` come from ``signoff sim`` of the
+zero-bias benches with the leaves of ``danmir`` extracted and ``pdbias`` on
+the schematic, at the five corners, from scratch copies of the benches that
+were not kept.
+
+Phase margin of 25 to 33 degrees at 2 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut sourced 3 uA into the second stage and nulled the Miller zero
+with 26 kOhm. At 2 uA the loop of the follower had only 25 to 33 degrees.
+
+Cause: the NMOS output stage keeps only the current that the photodiode does
+not take, 1 uA at 2 uA, so its gm and the second pole fall, and a resistor
+near 1/gm leaves the zero close to the right half plane.
+
+Fix: a 4 uA source (PO, eight units) and a 93 kOhm nulling resistor (six
+rppd units of 1u/60u). The lowest margin is 65 degrees (ff, 2 uA). The source
+is why ``pdbias`` draws about 7.5 uA instead of the 6 uA of the plan; with
+``danmir`` the quiescent current is 9.5 uA at tt.
+
+Nulling resistor too large
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 500 to 600 squares of rppd the loop gain flattened just under 0 dB, and
+at ss and 200 nA the crossover jumped to 13 MHz to 15 MHz.
+
+Cause: the zero moved far below the crossover and cancelled the falling slope.
+
+Fix: 360 squares, about 93 kOhm.
+
+Slow follower, more peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A Miller capacitor of 22 um a side kept 61 degrees, but the peaking of
+Iout/Ipd at ss_hot and 2 uA rose to 0.92 dB.
+
+Cause: a slower follower bootstraps the photodiode capacitance over a smaller
+band, so the input node of ``danmir`` is less damped.
+
+Fix: CC stays at 18 um a side (0.49 pF). The highest peaking is 0.43 dB
+(ss_hot, 2 uA).
+
+Mirror load against its pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mirror load of 4u/8u units cut the offset sigma to 1.58 mV, but its pole
+fell to about 5 MHz and took 11 degrees of margin.
+
+Cause: the gate capacitance of the longer mirror devices.
+
+Fix: the mirror keeps 6u/3u units, and the input pair grows to 30 um2 a side.
+The sigma of the offset went from 2.0 mV to 1.7 mV with the margin unchanged.
+
+A smaller tail
+~~~~~~~~~~~~~~
+
+A tail of 1.5 uA with a 3.5 uA second stage (6.8 uA in all) gave 57 degrees
+and 0.69 dB of peaking, so it was not kept. Building NB and PB from two units
+in series saved 0.33 uA instead.
+
+Parameter names in the decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck with ``.param`` names such as ``wp`` and ``ln`` broke the
+kit's model expressions with "Undefined parameter [l]". Names with a prefix
+of their own work.
+

@@ -189,6 +189,73 @@ wire loads. The figures moved little: the worst `gain_p` went from 94.3 to
 and `common_mode` from 8.1 uA to 9.2 uA as mean +3 sigma (ff_cold), the row
 with the least margin.
 
+## Zero-bias photodiode return
+
+With the photodiode returned to `vss`, as in every bench above, it sits
+forward-biased by V(in), the VGS of N1, and its 100 MOhm shunt takes
+V(in)/100 MOhm before the mirror sees it, about a quarter of the current at
+20 nA. `pdbias` is a small separate IP, placed beside `danmir`, whose output
+`pdb` holds the return terminal of the photodiode at V(in). The photodiode
+then sits at zero bias, its shunt takes only the offset of the buffer over
+100 MOhm, and its 1 pF is bootstrapped up to the bandwidth of the buffer, so
+the input pole of `danmir` moves up as well.
+
+```
+                 +-----------------------------+
+   vdd ----------+                             |---- pdb ----+
+   iref2 ------->|   pdbias   two-stage        |             |
+                 |   buffer, PMOS input pair   |<--- fb -----+  (joined at
+                 |   sense                     |             |   the photodiode)
+                 +----+------------------------+          photodiode
+                      |                                   Ipd, 1 pF, 100 MOhm
+                      +------------- in (danmir) <-----------+
+```
+
+`pdbias` is a two-stage amplifier. A PMOS input pair (PS and PF, 15u/1u,
+two units a side in common centroid) drives an NMOS mirror load, and an NMOS
+common-source stage (NO) under a cascoded 4 uA PMOS source (PO with PC)
+sources the photodiode current out of `pdb`. The Miller capacitor CC
+(0.49 pF cap_cmim) with its nulling resistor RZ (six rppd units, about
+93 kOhm) sets the loop. All bias comes from its own 1 uA reference at `iref`.
+`fb` is the inverting input, joined to `pdb` at the photodiode, so the loop of
+the follower closes there, and the loop bench breaks it at that joint with
+Tian's probe.
+
+| Pin | Use |
+|---|---|
+| `sense` | joined to `in` of `danmir` |
+| `fb` | inverting input, joined to `pdb` at the photodiode |
+| `pdb` | drives the return terminal of the photodiode and sources its current, 0 to 2 uA |
+| `iref` | sinks its own 1 uA reference current |
+| `vdd`, `vss` | as for `danmir` |
+
+Every figure below comes from `signoff run signoff/danmir_zb.toml`, with
+the leaves of `danmir` from their extracted layouts and the track loads of
+`netlist/wires.spice`. All its rows are the project's own, at the five
+corners of `danmir`.
+
+<!-- results of the zero-bias connection: written by make datasheet -->
+<!-- Written by make datasheet from scripts/datasheet.py. Edit the script, not this table. -->
+
+The run of `signoff run signoff/danmir_zb.toml` in `build/signoff/danmir_zb` ended in `SIGNOFF PASS`.
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted, `pdbias` from schematic | `transfer_zb` | met |
+| `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdbias` from schematic | `gain_zb` | met |
+| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.281 to 3.881 | -4.339 (ss_hot ipd=2u, 3sigma of 30 samples) | mV | extracted, `pdbias` from schematic | `gain_zb` | met |
+| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3047 | 2570 (ss_hot) | kHz | extracted, `pdbias` from schematic | `ac_zb` | met |
+| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3537 | 0.4303 (ss_hot ipd=2u) | dB | extracted, `pdbias` from schematic | `ac_zb` | met |
+| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.76 to 107.3 | 65.05 (ff iin=2u) | deg | extracted, `pdbias` from schematic | `loop_zb` | met |
+| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4901 | 0.5831 (ss_hot) | us | extracted, `pdbias` from schematic | `step_zb` | met |
+| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7011 | 0.7614 (ss_hot) | us | extracted, `pdbias` from schematic | `startup_zb` | met |
+| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5032 | 0.5396 (ff) | nA rms | extracted, `pdbias` from schematic | `noise_zb` | met |
+| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.56 | -48.77 (ss) | dB | extracted, `pdbias` from schematic | `thd_zb` | met |
+| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted, `pdbias` from schematic | `startup_zb` | met |
+| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001128 | 0.00000001128 (tt) | % | extracted, `pdbias` from schematic | `open_zb` | met |
+
+<!-- end of results of the zero-bias connection -->
+
 ## Layout
 
 Each leaf has its own sign-off with DRC in the kit's KLayout deck, LVS,
