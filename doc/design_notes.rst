@@ -473,3 +473,25 @@ A scratch deck with ``.param`` names such as ``wp`` and ``ln`` broke the
 kit's model expressions with "Undefined parameter [l]". Names with a prefix
 of their own work.
 
+pdbias drawn
+~~~~~~~~~~~~
+
+* The LEF pin of ``vss`` was a 4.8 um piece of its strap. A row of via1
+  inside the strap broke it into pieces, and Magic's LEF pin takes only the
+  piece that its label sits on. The strap now lies under the substrate ring
+  and reaches it on Metal2 tabs that carry the vias.
+* Magic writes no EXTBlock for rppd, even on a flattened cell, although its
+  GDS rules hold the layer. The six RZ units and their links are drawn as a
+  block of their own, written to a GDS of its own, given the EXTBlock over
+  their pSD (as the kit's resistor generator draws it) and read back as a
+  read-only cell, so every GDS written in that session carries it.
+* With the drawn ``pdbias`` the lowest phase margin went from 65.1 to
+  64.4 degrees (ff, 2 uA) and the highest peaking from 0.43 dB to 0.44 dB
+  (ss_hot, 2 uA), and the bandwidth at ss_hot from 2570 kHz to 2582 kHz
+  (``signoff run signoff/danmir_zb.toml``, before and after).
+* The offset row reads a sigma of about 2.4 mV in the zero-bias benches
+  with the drawn cell, where the schematic run read 1.3 mV and ``pdbias``
+  alone 1.9 mV over other samples (``signoff sim signoff/pdbias.toml
+  pdbias_offset --samples 30``, tt). With 30 samples the sigma is known to
+  about 13 %, and the draws differ between configurations, since each run
+  draws for every device in its netlist. The row holds with 2.5 mV to spare.

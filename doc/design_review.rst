@@ -4,15 +4,18 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only
 the specification and the plan. They worked concrete cases by hand from the
 kit's model files and ran no simulation. A second reading of the plan later
-added the case on the regulator ratio (row 9), and a review of the plan for
-the whole IP drawn and the complementary channel added rows 10 to 13. The
+added the case on the regulator ratio (row 9), a review of the plan for
+the whole IP drawn and the complementary channel added rows 10 to 13, and a
+review of the zero-bias return added rows 14 to 16. The
 table keeps each finding, how serious it was, what we changed, and the test
 or run that now covers it. Where a run names the extracted IP, every leaf
 (``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
 extracted layout, with the track loads between the leaves from
 ``netlist/wires.spice``. The runs of ``signoff/danmir2.toml`` hold all
 seven leaves of ``danmir2`` the same way, with the track loads of the
-assembled ``danmir2`` from ``netlist/wires2.spice``.
+assembled ``danmir2`` from ``netlist/wires2.spice``, and those of
+``signoff/danmir_zb.toml`` the leaves of ``danmir`` and ``pdbias`` from
+their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +192,39 @@ assembled ``danmir2`` from ``netlist/wires2.spice``.
      - The faults item of ``signoff run signoff/danmir.toml``: the
        regulation row reads 45 mV to 64 mV with the fault, against 1.5 mV
        to 7.6 mV without it.
+   * - 14
+     - A single-stage follower sources the photodiode current only by
+       unbalancing its pair, so V(in) - V(pdb) is Ipd/Gm, about 40 mV at
+       2 uA, against an offset row of +-10 mV, and it sources no more than
+       its tail.
+     - serious
+     - ``pdbias`` has two stages: the PMOS pair into an NMOS mirror, then an
+       NMOS stage under a cascoded 4 uA PMOS source, Miller-compensated.
+       Its DC loop gain is 81 dB to 91 dB.
+     - ``offset_zb`` in ``signoff run signoff/danmir_zb.toml``: -7.5 mV to
+       7.4 mV as mean -3 and +3 sigma at its worst corner (ff, 2 uA), and
+       the nominal offset moves by under 0.3 mV between 20 nA and 2 uA.
+       ``pdbias_offset`` of ``signoff/pdbias.toml``: -0.03 mV to -0.04 mV
+       while sourcing 2 uA.
+   * - 15
+     - The phase margin of the follower could not be shown: a cell with no
+       inverting input leaves no joint for a probe, and a break between
+       ``pdb`` and the inverting input leaves the path through the
+       photodiode capacitance closed as a positive loop.
+     - serious
+     - ``pdbias`` brings its inverting input out as ``fb``, joined to
+       ``pdb`` at the photodiode. Tian's probe sits between ``pdb`` and that
+       joint, where every loop passes.
+     - ``phase_margin_zb`` (``loop_zb``) at 20 nA, 200 nA, 1 uA and 2 uA:
+       at least 64.4 degrees (ff, 2 uA), with a DC loop gain of 81 dB or
+       more, and ``peaking_zb`` at most 0.44 dB (ss_hot, 2 uA).
+   * - 16
+     - The budget of the buffer did not add up: 7.5 uA of quiescent current
+       rather than 6 uA, and a Gm that a 3 uA tail cannot reach.
+     - minor
+     - The tail is 2 uA, and the output stage takes 4 uA so that it keeps
+       its gm at 2 uA; ``pdbias`` draws about 7.5 uA. The bandwidth comes
+       from the pair's gm over CC.
+     - ``quiescent_zb``: 9.52 uA at tt for ``danmir`` and ``pdbias``
+       together, both references included; ``bandwidth_zb``: at least
+       2582 kHz (ss_hot).

@@ -230,8 +230,9 @@ Tian's probe.
 | `vdd`, `vss` | as for `danmir` |
 
 Every figure below comes from `signoff run signoff/danmir_zb.toml`, with
-the leaves of `danmir` from their extracted layouts and the track loads of
-`netlist/wires.spice`. All its rows are the project's own, at the five
+the leaves of `danmir` and `pdbias` from their extracted layouts and the
+track loads of `netlist/wires.spice` (the tracks between `pdbias` and
+`danmir` are the user's). All its rows are the project's own, at the five
 corners of `danmir`.
 
 <!-- results of the zero-bias connection: written by make datasheet -->
@@ -241,20 +242,42 @@ The run of `signoff run signoff/danmir_zb.toml` in `build/signoff/danmir_zb` end
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted, `pdbias` from schematic | `transfer_zb` | met |
-| `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdbias` from schematic | `gain_zb` | met |
-| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.281 to 3.881 | -4.339 (ss_hot ipd=2u, 3sigma of 30 samples) | mV | extracted, `pdbias` from schematic | `gain_zb` | met |
-| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3047 | 2570 (ss_hot) | kHz | extracted, `pdbias` from schematic | `ac_zb` | met |
-| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3537 | 0.4303 (ss_hot ipd=2u) | dB | extracted, `pdbias` from schematic | `ac_zb` | met |
-| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.76 to 107.3 | 65.05 (ff iin=2u) | deg | extracted, `pdbias` from schematic | `loop_zb` | met |
-| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4901 | 0.5831 (ss_hot) | us | extracted, `pdbias` from schematic | `step_zb` | met |
-| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7011 | 0.7614 (ss_hot) | us | extracted, `pdbias` from schematic | `startup_zb` | met |
-| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5032 | 0.5396 (ff) | nA rms | extracted, `pdbias` from schematic | `noise_zb` | met |
-| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.56 | -48.77 (ss) | dB | extracted, `pdbias` from schematic | `thd_zb` | met |
-| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted, `pdbias` from schematic | `startup_zb` | met |
-| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001128 | 0.00000001128 (tt) | % | extracted, `pdbias` from schematic | `open_zb` | met |
+| `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted | `transfer_zb` | met |
+| `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb` | met |
+| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -7.303 to 7.161 | -7.524 (ff ipd=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
+| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3062 | 2582 (ss_hot) | kHz | extracted | `ac_zb` | met |
+| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3609 | 0.4422 (ss_hot ipd=2u) | dB | extracted | `ac_zb` | met |
+| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.01 to 108.0 | 64.41 (ff iin=2u) | deg | extracted | `loop_zb` | met |
+| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4902 | 0.5833 (ss_hot) | us | extracted | `step_zb` | met |
+| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7057 | 0.7642 (ss_hot) | us | extracted | `startup_zb` | met |
+| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5029 | 0.5392 (ff) | nA rms | extracted | `noise_zb` | met |
+| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.57 | -48.77 (ss) | dB | extracted | `thd_zb` | met |
+| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted | `startup_zb` | met |
+| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001191 | 0.00000001191 (tt) | % | extracted | `open_zb` | met |
 
 <!-- end of results of the zero-bias connection -->
+
+At 20 nA the photodiode-referred gain is 100.2 at tt, 101.1 at ss, 99.7 at
+ss_hot, 100.1 at ff and 101.0 at ff_cold, against 76.9, 71.2, 80.0, 84.7 and
+75.6 with the photodiode returned to `vss` (the last level of `transfer_zb`
+and of `transfer` in `signoff run signoff/danmir.toml`). The shunt takes
+under 0.002 nA there. The highest figure, 102.6 at ss and 200 nA, is the
+pin ratio of `danmir` itself. The lowest bandwidth is 2582 kHz at ss_hot and
+1 uA, against 1112 kHz with the photodiode to `vss` and 2.96 MHz with an
+ideal 8 MHz follower in place of `pdbias` (a probe run made before `pdbias`
+was designed and not kept, which this project has not run again), and the
+peaking stays at 0.44 dB or less. The offset is -7.5 mV
+to 7.4 mV as mean -3 and +3 sigma of 30 samples at its worst corner and
+current (ff, 2 uA), from a sigma of about 2.4 mV, more than the 1.9 mV of
+`pdbias` alone with other samples (`pdbias_offset` of `signoff sim
+signoff/pdbias.toml --samples 30` at tt). `pdbias` draws about 7.5 uA, more
+than the 6 uA of the plan, because its output stage needs a 4 uA source to
+keep 65 degrees at 2 uA (`doc/design_notes.rst`), and the two IPs together
+draw 9.52 uA at tt.
+
+The stretch row `gain_range` of `signoff/danmir.toml` stays pending, since
+its bench returns the photodiode to `vss`. The same limit, 97 to 103 from
+20 nA to 2 uA, is met in the zero-bias connection by `gain_zb`.
 
 ## Layout
 
@@ -275,6 +298,7 @@ on each configuration, on the extracted layout.
 | `pdrccm` | 1528 um2 | stage 1 ratio I(xp)/I(inp) at 1 uA (`pdrccm_ratio`) | 9.8 to 10.3 | 9.946 | 9.957 | 9.934 |
 | `nmirror` | 4177 um2 | stage 2 ratio I(outn)/I(xp) at 10 uA (`nmirror_ratio`) | 9.8 to 10.2 | 10.001 | 10.000 | 10.001 |
 | `nibias` | 780 um2 | I(regp) over I(sensep) at 2 uA, Iminp included (`nibias_ratio`) | 0.97 to 1.03 | 1.0028 | 1.0017 | 1.0042 |
+| `pdbias` | 4724 um2 (67.8 um by 69.7 um) | V(pdb) - V(sense) while sourcing 2 uA with `fb` on `pdb` (`pdbias_offset`) | -10 mV to 10 mV | -0.033 mV | -0.033 mV | -0.043 mV |
 
 | IP | Area | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -304,8 +328,17 @@ straps close the IP. The leaves take 11248 um2 of the 23084 um2. The long
 `nmirror` sets the width, and the area above it right of `danmir` is only
 half used.
 
+`layout/pdbias.tcl` draws `pdbias` as an IP of its own, with the same 2 um
+supply straps. The input pair sits in common centroid (PS, PF, PF, PS) with
+end dummies in its own well on `tail`, the mirror load below it in the same
+order, and the bias and output devices in interdigitated rows with dummies.
+The nulling resistor is a column of six rppd units beside the cap_cmim, and
+their length is one variable of the script. Magic writes rppd without the
+EXTBlock layer, so the script adds it to the GDS of the resistor block before
+that block is read back.
+
 `make layout` also measures the latch-up tie distance (LU.b) and the
-wide-line spaces on every written GDS, both IPs included, and stops when
+wide-line spaces on every written GDS, the IPs included, and stops when
 either rule is broken. The pictures below come from `make pictures`.
 
 | `danmir` | `drccm` | `pmirror` |
@@ -320,15 +353,18 @@ either rule is broken. The pictures below come from `make pictures`.
 |---|---|
 | ![danmir2](doc/danmir2.png) | ![pdrccm](doc/pdrccm.png) |
 
-| `nmirror` |
-|---|
-| ![nmirror](doc/nmirror.png) |
+| `nmirror` | `pdbias` |
+|---|---|
+| ![nmirror](doc/nmirror.png) | ![pdbias](doc/pdbias.png) |
 
 ## Integration
 
 A chip team places each IP from these views. Every one is built from the
 sources by the command in the table, none is committed, and the GDS and LEF
 are judged by `signoff/danmir_top.toml` and `signoff/danmir2_top.toml`.
+`pdbias` has its GDS and LEF from `make layout` too, judged by
+`signoff/pdbias.toml`, its LVS netlist `build/xschem/pdbias.spice` and no
+symbol yet.
 
 | View | `danmir` | `danmir2` | Made by |
 |---|---|---|---|
@@ -349,16 +385,18 @@ reference and loads. `make test` netlists them with xschem and simulates
 them at tt once, with the leaves from their schematics, and checks that the
 gain of each channel is 92 to 108.
 
-| Pin | `danmir` | `danmir2` |
-|---|---|---|
-| `in` | Metal3, left | Metal3, left |
-| `out` | Metal3, right | Metal3, right |
-| `iref` | Metal3, bottom | Metal3, left |
-| `inp` | | Metal3, right |
-| `outn` | | Metal3, left |
-| `vdd` | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top |
-| `vss` | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 1.6 um, across the bottom |
-| size of the LEF | 80.1 um by 112.5 um | 147.0 um by 156.8 um |
+| Pin | `danmir` | `danmir2` | `pdbias` |
+|---|---|---|---|
+| `in` | Metal3, left | Metal3, left | |
+| `out` | Metal3, right | Metal3, right | |
+| `iref` | Metal3, bottom | Metal3, left | Metal3, left |
+| `inp` | | Metal3, right | |
+| `outn` | | Metal3, left | |
+| `sense` | | | Metal3, left |
+| `fb`, `pdb` | | | Metal3, right |
+| `vdd` | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top |
+| `vss` | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 2 um, across the bottom |
+| size of the LEF | 80.1 um by 112.5 um | 147.0 um by 156.8 um | 67.8 um by 69.7 um |
 
 ## Corner crossings
 
@@ -381,6 +419,14 @@ track loads in. Every row was met there. The worst figures are 95.0 to 103.7
 for `gain_p` and -5.8 uA to 9.0 uA for `common_mode` as mean -3 and +3 sigma,
 and 72.3 degrees of phase margin (2 uA), all at ss_3v6_cold, and 978 kHz of
 bandwidth at ff_3v0_hot.
+
+The short benches of the zero-bias connection (`gain_zb`, `ac_zb`, `loop_zb`,
+`step_zb`, `startup_zb`, `open_zb`) ran there as well, configuration
+`corners/crossings_zb.toml`, recorded in `records/crossings_zb.txt` with
+`danmir` and `pdbias` extracted. Every row was met. The worst figures are
+63.7 degrees of phase margin (2 uA) and -7.5 mV to 7.4 mV of offset as mean
+-3 and +3 sigma (2 uA), both at ff_3v0_hot, and 2796 kHz of bandwidth at
+ff_3v0_hot.
 
 ## Model
 
@@ -406,11 +452,11 @@ level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
 
 `signoff run` ends in `SIGNOFF PASS` on every configuration in `signoff/`:
 `danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`, `danmir2`,
-`danmir2_top`, `pdrccm`, `nmirror` and `nibias`. Only `SIGNOFF PASS` is
-signed off. `signoff/pending`, which CI prints, holds one row: the stretch
+`danmir2_top`, `pdrccm`, `nmirror`, `nibias`, `danmir_zb` and `pdbias`.
+Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds one row: the stretch
 row `gain_range`, missed at 20 nA as explained above.
 
-Six planted faults are in place, each a patch that signoff applies to a copy
+Seven planted faults are in place, each a patch that signoff applies to a copy
 of the project:
 
 | Patch | Slip | Caught by |
@@ -421,6 +467,7 @@ of the project:
 | `tests/faults/danmir_vcp_via_on_x.patch` | in the assembled IP, the via of the `vcp` column dropped onto the `x` track it crosses | LVS in `signoff/danmir_top.toml` |
 | `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep`, in the layout and the schematic | the regulation row `regulation_p` of `signoff/danmir2.toml` |
 | `tests/faults/danmir2_regp_via_on_sensep.patch` | in the assembled `danmir2`, the via of the `regp` stub dropped onto the `sensep` column it crosses | LVS in `signoff/danmir2_top.toml` |
+| `tests/faults/pdbias_rz_length.patch` | the units of the nulling resistor of `pdbias` 6 um long instead of 60 um, in the layout and the schematic | the phase margin row `phase_margin_zb` of `signoff/danmir_zb.toml` (31 degrees at ff, 2 uA) |
 
 ## Use
 
@@ -438,32 +485,32 @@ The project needs these tools on the machine:
 
 | Command | Does |
 |---|---|
-| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir` and `danmir2` at tt (`CORNER=ss` for another corner), into `build/char/` |
-| `make layout` | draws the seven leaves and the assembled `danmir` and `danmir2` with Magic into `build/layout/`, writes the LEF of each IP, then measures LU.b and the wide-line spaces |
+| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir`, `danmir2` and the zero-bias connection at tt (`CORNER=ss` for another corner), into `build/char/` |
+| `make layout` | draws the seven leaves, the assembled `danmir` and `danmir2` and `pdbias` with Magic into `build/layout/`, writes the LEF of each IP, then measures LU.b and the wide-line spaces |
 | `make pictures` | the PNG pictures of the drawn cells and both IPs in `doc/` |
 | `make wires` | extracts each IP and its leaves and writes the track loads of `netlist/wires.spice` and `netlist/wires2.spice` |
 | `make test` | the tests of the measurement scripts and the views (the symbols' testbenches simulated at tt), then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN of `drccm` in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN (`CELL=pdrccm` for the second channel) |
-| `make crossings` | the short benches of `danmir` and `danmir2` at the crossing corners, recorded in `records/crossings.txt` and `records/crossings2.txt` |
+| `make crossings` | the short benches of `danmir`, `danmir2` and the zero-bias connection at the crossing corners, recorded in `records/crossings.txt`, `records/crossings2.txt` and `records/crossings_zb.txt` |
 | `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
 | `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
-| `make datasheet` | `doc/datasheet.md`, its plots and the results tables above, from the last `signoff run` of `signoff/danmir.toml` and `signoff/danmir2.toml` |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results tables above, from the last `signoff run` of `signoff/danmir.toml`, `signoff/danmir2.toml` and `signoff/danmir_zb.toml` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, and `pdrccm`, `nmirror`, `nibias` of the second channel, typed out by `cells/schematics.py` |
+| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, `pdrccm`, `nmirror`, `nibias` of the second channel and `pdbias`, typed out by `cells/schematics.py` |
 | `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, `danmir2_core` (both loops brought out) and `danmir2`, and the track loads `wires.spice` and `wires2.spice` that the benches include |
-| `layout/` | the Magic scripts of the seven leaves and of the assembled `danmir` and `danmir2`, their shared procedures, the LEF writer, the rule measurement and the picture writer |
-| `benches/` | one ngspice deck per bench, the shared bench models in `fixture.spice`, and those of the second channel in `fixture2.spice`, `load_outn.spice` and `margins_p.spice` |
+| `layout/` | the Magic scripts of the seven leaves, of the assembled `danmir` and `danmir2` and of `pdbias`, their shared procedures, the LEF writer, the rule measurement and the picture writer |
+| `benches/` | one ngspice deck per bench, the shared bench models in `supply.spice` and `fixture.spice`, those of the second channel in `fixture2.spice`, `load_outn.spice` and `margins_p.spice`, and that of the zero-bias connection in `fixture_zb.spice` |
 | `meas/` | measurements of settling, THD, bandwidth and epsilon |
 | `model/` | `danmir_model` and its bench, the fit, the model bench flow, its ngspice decks and the long spectra |
 | `scripts/cf_sweep.py` | the wN sweep of `drccm` and `pdrccm` |
 | `scripts/datasheet.py` | the datasheet writer |
 | `scripts/wires.py` | the track loads from the extractions |
-| `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top` and one a leaf), the locked limits and the pending list |
-| `corners/` | the configurations of the crossing corners of `danmir` and `danmir2`, outside CI |
+| `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top`, `danmir_zb`, `pdbias` and one a leaf), the locked limits and the pending list |
+| `corners/` | the configurations of the crossing corners of `danmir`, `danmir2` and the zero-bias connection, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
 | `views/` | the xschem symbols of both IPs and their testbenches, typed out by `views/testbenches.py` |
 | `tests/` | the tests of the measurement scripts and the views, and the planted faults in `tests/faults/` |

@@ -214,22 +214,22 @@ inverting input, is joined to `pdb` at the photodiode, so the loop closes there.
 
 Every figure below comes from one run of `signoff run signoff/danmir_zb.toml`, whose files are in `build/signoff/danmir_zb`, at the five corners of `danmir`. The run ended in `SIGNOFF PASS`.
 
-`drccm`, `pmirror`, `ibias` and `bias` are drawn, and every bench simulates their extracted netlists with `pdbias` from their schematics. Every row is the project's own.
+Every cell is drawn, and every bench simulates the extracted netlists of `drccm`, `pmirror`, `ibias`, `bias` and `pdbias`. Every row is the project's own.
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted, `pdbias` from schematic | `transfer_zb` | met |
-| `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted, `pdbias` from schematic | `gain_zb` | met |
-| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -4.281 to 3.881 | -4.339 (ss_hot ipd=2u, 3sigma of 30 samples) | mV | extracted, `pdbias` from schematic | `gain_zb` | met |
-| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3047 | 2570 (ss_hot) | kHz | extracted, `pdbias` from schematic | `ac_zb` | met |
-| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3537 | 0.4303 (ss_hot ipd=2u) | dB | extracted, `pdbias` from schematic | `ac_zb` | met |
-| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.76 to 107.3 | 65.05 (ff iin=2u) | deg | extracted, `pdbias` from schematic | `loop_zb` | met |
-| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4901 | 0.5831 (ss_hot) | us | extracted, `pdbias` from schematic | `step_zb` | met |
-| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7011 | 0.7614 (ss_hot) | us | extracted, `pdbias` from schematic | `startup_zb` | met |
-| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5032 | 0.5396 (ff) | nA rms | extracted, `pdbias` from schematic | `noise_zb` | met |
-| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.56 | -48.77 (ss) | dB | extracted, `pdbias` from schematic | `thd_zb` | met |
-| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted, `pdbias` from schematic | `startup_zb` | met |
-| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001128 | 0.00000001128 (tt) | % | extracted, `pdbias` from schematic | `open_zb` | met |
+| `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted | `transfer_zb` | met |
+| `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb` | met |
+| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -7.303 to 7.161 | -7.524 (ff ipd=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
+| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3062 | 2582 (ss_hot) | kHz | extracted | `ac_zb` | met |
+| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3609 | 0.4422 (ss_hot ipd=2u) | dB | extracted | `ac_zb` | met |
+| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.01 to 108.0 | 64.41 (ff iin=2u) | deg | extracted | `loop_zb` | met |
+| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4902 | 0.5833 (ss_hot) | us | extracted | `step_zb` | met |
+| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7057 | 0.7642 (ss_hot) | us | extracted | `startup_zb` | met |
+| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5029 | 0.5392 (ff) | nA rms | extracted | `noise_zb` | met |
+| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.57 | -48.77 (ss) | dB | extracted | `thd_zb` | met |
+| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted | `startup_zb` | met |
+| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001191 | 0.00000001191 (tt) | % | extracted | `open_zb` | met |
 
 The photodiode-referred gain at 20 nA in both connections, from the last level of `transfer` in the run of `danmir` in `build/signoff/danmir` and of `transfer_zb` in `build/signoff/danmir_zb`:
 
@@ -244,3 +244,9 @@ The photodiode-referred gain at 20 nA in both connections, from the last level o
 The next plot shows the photodiode-referred gain against the photodiode current in both connections, from the DC sweep of the `model` bench of `danmir` (dashed) and of `transfer_zb` (solid).
 
 ![gain in both connections](gain_zb.png)
+
+### Layout of pdbias
+
+| `pdbias` |
+|---|
+| ![pdbias](pdbias.png) |
