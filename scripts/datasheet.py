@@ -350,6 +350,10 @@ def results_table(config, judged, typical):
     return table(["Row", "Limit", "Typical (tt)", "Worst (where)", "Unit", "View", "Bench", "Status"], lines)
 
 
+def picture_table(cells):
+    return table([f"`{cell}`" for cell in cells], [[f"![{cell}]({cell}.png)" for cell in cells]])
+
+
 def limit_of(rows, figure, side):
     return next((row[side] for row in rows if row["figure"] == figure and side in row and not row.get("stretch")), None)
 
@@ -537,7 +541,7 @@ def datasheet(config, verdict, judged, typical, model, peaks, records, pictures,
         parts += ["## Layout",
                   "The pictures of the drawn cells come from `make pictures`"
                   + (", and `danmir` is the assembled IP." if "danmir" in pictures else "."),
-                  table([f"`{cell}`" for cell in pictures], [[f"![{cell}]({cell}.png)" for cell in pictures]])]
+                  picture_table(pictures)]
     return "\n\n".join(parts) + "\n"
 
 
@@ -565,7 +569,7 @@ def second_channel(config, verdict, judged, typical, vinp, run, pictures=()):
         "### Layout of danmir2",
         "The pictures of the drawn leaves of the second channel come from `make pictures`"
         + (", and `danmir2` is the assembled IP." if "danmir2" in pictures else "."),
-        table([f"`{cell}`" for cell in pictures], [[f"![{cell}]({cell}.png)" for cell in pictures]]),
+        picture_table(pictures),
     ] if pictures else []))
 
 
@@ -590,9 +594,27 @@ def zero_bias(config, verdict, judged, typical, low, run, run_vss, pictures=()):
         "![gain in both connections](gain_zb.png)",
     ]
     if pictures:
-        parts += ["### Layout of pdbias", table([f"`{cell}`" for cell in pictures],
-                                                [[f"![{cell}]({cell}.png)" for cell in pictures]])]
+        parts += ["### Layout of pdbias", picture_table(pictures)]
     return "\n\n".join(parts)
+
+
+def read_run(run, config, wanted=CURVES):
+    """The verdict, the judged rows, the typical figures and the curves of one signoff run."""
+    corners = [corner["name"] for corner in config["corners"]]
+    verdict, judged = read_report(run / "report.json", config)
+    return verdict, judged, read_typical(run / "spec" / "values.csv"), read_curves(run / "spec", corners, wanted)
+
+
+def check_pictures(doc, cells):
+    for cell in cells:
+        picture = doc / f"{cell}.png"
+        if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
+            raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+
+
+def results_block(config, verdict, judged, typical, run):
+    return (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config['path']}` in `{run}` ended in "
+            f"`SIGNOFF {verdict}`.\n\n{results_table(config, judged, typical)}\n\n")
 
 
 def replace_block(text, block, path, begin=BEGIN, end=END):
@@ -612,22 +634,15 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
         raise DatasheetError("the run and the configuration of the zero-bias connection go together")
 
     # every input is read before anything is written
-    verdict, judged = read_report(run / "report.json", config)
-    typical = read_typical(run / "spec" / "values.csv")
-    curves = read_curves(run / "spec", corners)
+    verdict, judged, typical, curves = read_run(run, config)
     model = {corner: read_log_figures(run / "spec/model" / corner / "command.log", MODEL_FIGURES)
              for corner in corners}
     peaks = {corner: read_log_figures(run / "spec/startup" / corner / "run.log", ["out_backflow_ua"])
              ["out_backflow_ua"] for corner in corners}
     long_thd = read_long_thd(records, corners)
-    for cell in config["layouts"]:
-        picture = doc / f"{cell}.png"
-        if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
-            raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+    check_pictures(doc, config["layouts"])
     pictures = list(config["layouts"]) + ["danmir"] * (doc / "danmir.png").is_file()
-    block = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config['path']}` in `{run}` ended in "
-             f"`SIGNOFF {verdict}`.\n\n{results_table(config, judged, typical)}\n\n")
-    readme_text = replace_block(read_text(readme), block, readme)
+    readme_text = replace_block(read_text(readme), results_block(config, verdict, judged, typical, run), readme)
 
     # the second channel, where its run is given
     text = datasheet(config, verdict, judged, typical, model, peaks, long_thd, pictures, run)
@@ -635,21 +650,15 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
     if config2 is not None:
         run2, config2 = Path(run2), load_config(config2)
         corners2 = [corner["name"] for corner in config2["corners"]]
-        verdict2, judged2 = read_report(run2 / "report.json", config2)
-        typical2 = read_typical(run2 / "spec" / "values.csv")
-        curves2 = read_curves(run2 / "spec", corners2, CURVES2)
+        verdict2, judged2, typical2, curves2 = read_run(run2, config2, CURVES2)
         vinp = {corner: read_log_figures(run2 / "spec/gain_p" / corner / "run.log", ["vinp"])["vinp"]
                 for corner in corners2}
         pictures2 = [cell for cell in config2["layouts"] if cell not in config["layouts"]]
-        for cell in pictures2:
-            picture = doc / f"{cell}.png"
-            if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
-                raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+        check_pictures(doc, pictures2)
         pictures2 += ["danmir2"] * (doc / "danmir2.png").is_file()
         text += "\n" + second_channel(config2, verdict2, judged2, typical2, vinp, run2, pictures2) + "\n"
-        block2 = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config2['path']}` in `{run2}` ended in "
-                  f"`SIGNOFF {verdict2}`.\n\n{results_table(config2, judged2, typical2)}\n\n")
-        readme_text = replace_block(readme_text, block2, readme, BEGIN2, END2)
+        readme_text = replace_block(readme_text, results_block(config2, verdict2, judged2, typical2, run2),
+                                    readme, BEGIN2, END2)
         title2 = f"signoff run {config2['path']}, {view_of(config2).replace('`', '')}"
         extra[doc / "step_p.png"] = plot_step(curves2, corners2, title2)
 
@@ -657,9 +666,7 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
     if config3 is not None:
         run3, config3 = Path(run3), load_config(config3)
         corners3 = [corner["name"] for corner in config3["corners"]]
-        verdict3, judged3 = read_report(run3 / "report.json", config3)
-        typical3 = read_typical(run3 / "spec" / "values.csv")
-        curves3 = read_curves(run3 / "spec", corners3, CURVES3)
+        verdict3, judged3, typical3, curves3 = read_run(run3, config3, CURVES3)
         missing = [corner for corner in corners3 if corner not in corners]
         if missing:
             raise DatasheetError(f"{config3['path']}: corners {', '.join(missing)} are not in {config['path']}")
@@ -667,14 +674,10 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
                         read_log_series(run3 / "spec/transfer_zb" / corner / "run.log", "ai")[-1])
                for corner in corners3}
         pictures3 = [cell for cell in config3["layouts"] if cell not in config["layouts"]]
-        for cell in pictures3:
-            picture = doc / f"{cell}.png"
-            if not picture.is_file() or picture.read_bytes()[:8] != PNG_SIGNATURE:
-                raise DatasheetError(f"{picture}: no picture of the drawn cell {cell} (run make pictures)")
+        check_pictures(doc, pictures3)
         text += "\n" + zero_bias(config3, verdict3, judged3, typical3, low, run3, run, pictures3) + "\n"
-        block3 = (f"{WRITTEN_BY.format('table')}\n\nThe run of `signoff run {config3['path']}` in `{run3}` ended in "
-                  f"`SIGNOFF {verdict3}`.\n\n{results_table(config3, judged3, typical3)}\n\n")
-        readme_text = replace_block(readme_text, block3, readme, BEGIN3, END3)
+        readme_text = replace_block(readme_text, results_block(config3, verdict3, judged3, typical3, run3),
+                                    readme, BEGIN3, END3)
         title3 = f"signoff run {config3['path']} and {config['path']}, {view_of(config3).replace('`', '')}"
         extra[doc / "gain_zb.png"] = plot_connections(curves, curves3, corners3, title3)
 
