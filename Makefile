@@ -15,7 +15,8 @@ LAYOUTS := $(CELLS) $(CELLS2) $(IPS)
 BENCHES := gain transfer ac thd noise loop step startup
 BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
   crosstalk nmirror_ratio
-BENCHES3 := transfer_zb gain_zb ac_zb loop_zb step_zb startup_zb noise_zb thd_zb open_zb
+BENCHES3 := transfer_zb gain_zb ac_zb ac_zb_load loop_zb step_zb step_zb_load startup_zb noise_zb \
+  thd_zb open_zb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup

@@ -9,6 +9,10 @@ Rref2 vdd iref2 100meg
 Cref2 vdd iref2 1p
 
 * photodiode: shunt and junction capacitance across it, 0 V probe into the pin
+.param cpd=1p cwire=0
 Rpd pd pdj 100meg
-Cpd pd pdj 1p
+Cpd pd pdj {cpd}
 Vpin pd in 0
+
+* pad, protection and trace of an off-chip photodiode, from the joint to vss
+Cwire pdj 0 {cwire}

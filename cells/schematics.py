@@ -155,8 +155,8 @@ DEVICES = {
               "end dummies of the pair"),
         Group("ND", NMOS, "6u", "3u", array("ND", 2, "vss", "vss", "vss", "vss"),
               "end dummies of the mirror"),
-        Group("PO", PMOS, "2u", "4u", array("PO", 8, "ns", "vbp", "vdd", "vdd"),
-              "4 uA source, so NO keeps 2 uA\nand its gm at Ipd = 2 uA"),
+        Group("PO", PMOS, "2u", "4u", array("PO", 11, "ns", "vbp", "vdd", "vdd"),
+              "5.5 uA source, so NO keeps 3.5 uA at Ipd = 2 uA\nand its pole stays clear with 5 pF on pdb"),
         Group("PC", PMOS, "8u", "2u", array("PC", 2, "pdb", "vbc", "ns", "vdd"),
               "cascode of PO, so neither sees 3.3 V\nwith pdb at 0.3 V and vdd at 3.6 V"),
         Group("NO", NMOS, "10u", "1u", array("NO", 2, "pdb", "o1", "vss", "vss"),
@@ -169,8 +169,8 @@ DEVICES = {
             ("RZ_4", "rz4", "rz5", "vss"),
             ("RZ_5", "rz5", "nz", "vss"),
         ], "nulling resistor, about 93 kOhm,\nzero in the left half plane"),
-        Group("CC", CAP, "18u", "18u", [("CC", "nz", "pdb")],
-              "Miller capacitor, 0.5 pF"),
+        Group("CC", CAP, "60u", "60u", [("CC", "nz", "pdb")],
+              "Miller capacitor, 5.4 pF: a follower of about\n1.7 MHz, slower than the input pole of\ndanmir, so in stays damped with 5 pF on pdb"),
     ],
 }
 
@@ -224,7 +224,7 @@ LAYOUT = {
         [[names("NR", 2)], [["PB_0"], ["PB_1"], ["PBC"], ["NB_0"], ["NB_1"]],
          [names("PT", 4), ["PS_0", "PF_0", "PF_1", "PS_1"], ["NS_0", "NF_0", "NF_1", "NS_1"]],
          [names("PD", 2)], [names("ND", 2)]],
-        [[names("PO", 8), names("PC", 2), names("NO", 2)],
+        [[names("PO", 11), names("PC", 2), names("NO", 2)],
          [[name] for name in names("RZ", 6)] + [["CC"]]],
     ],
 }

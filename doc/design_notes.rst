@@ -495,3 +495,50 @@ pdbias drawn
   pdbias_offset --samples 30``, tt). With 30 samples the sigma is known to
   about 13 %, and the draws differ between configurations, since each run
   draws for every device in its netlist. The row holds with 2.5 mV to spare.
+
+Ringing with an off-chip photodiode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 5 pF from the joint to vss, as the pad, protection and trace of an
+off-chip photodiode give, the drawn ``pdbias`` of 8 PO units and an 18 um
+Miller capacitor kept only 6.4 degrees of phase margin (ff, 2 pF photodiode,
+2 uA), and 40 of the 120 points of the load range fell under 45 degrees. The
+peaking of Iout/Ipd reached 5.6 dB (ff, 1 pF with 5 pF, 2 uA), and a 0.1 to
+1 uA step overshot by 52 % (tt, 1 pF with 5 pF).
+
+Cause: the output pole, gm of NO over the load on ``pdb``, falls under the
+crossing of the follower once the load passes a few pF. NO keeps only what
+the photodiode leaves of the 4 uA source.
+
+The figures of this section come from ``signoff sim`` of ``loop_zb``,
+``ac_zb`` and ``step_zb`` with the load range as parameters, the leaves of
+``danmir`` extracted and ``pdbias`` on its schematic, at the five corners,
+from scratch copies of the benches that were not kept.
+
+* More output current with a small CC. 12 PO units (6 uA) with CC of 25 um
+  gave 38.5 degrees; with 28 um, 46.1 degrees and 0.90 dB, but 18 % to 29 %
+  overshoot at 1 pF with 5 pF; with 33 um, 57.4 degrees, 0.78 dB and still
+  16 % to 26 % overshoot. Even 32 PO units with six NO (16 uA, far over the
+  quiescent budget) and a 22 um CC overshot by 14.5 % at ff. The overshoot at
+  that load is set by how far the follower bootstraps the photodiode, not by
+  the output gm alone, so this direction was dropped.
+* Indirect compensation through a split-length NMOS mirror gave a negative
+  margin at the heavy load and was dropped.
+* A smaller tail (two to three PT units) raised the peaking and was dropped.
+* A longer RZ (66 to 100 um units) put the zero too low and broke the loop
+  at ss with 0.5 pF and no wiring.
+
+Fix: a slow follower. CC grows to 60 um a side (5.4 pF), so the follower
+crosses at about 1.7 MHz, under the input pole of ``danmir``, and its own
+second pole stays clear with 5 pF on ``pdb``. PO grows to 11 units (5.5 uA),
+so NO keeps 3.5 uA at Ipd = 2 uA. On the schematic the lowest margin over the
+load range became 64.1 degrees (ss, 0.5 pF without wiring, 1 uA), the
+highest peaking at 0.5 pF and 1 pF 0.50 dB (ff, 1 pF with 5 pF, 200 nA), the
+overshoot at 1 pF with 5 pF 8.6 % (ss) to 13.1 % (ff), and the settling at
+most 1.96 us. A 63 um CC cut the worst overshoot to 12.1 % for a little
+bandwidth and area, and was not needed.
+
+The price is bandwidth. ``bandwidth_zb`` at 1 uA falls from 2582 kHz to about
+1750 kHz at its worst corner, still well above the row's 700 kHz but under
+the 2 MHz that the plan set as a goal. Every faster follower above missed the
+overshoot row at 1 pF with 5 pF of wiring within the current budget.

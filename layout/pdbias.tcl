@@ -136,17 +136,18 @@ set no_x 27.4
 set no_pitch 2.2
 
 # Band B, the input pair in its own well on tail, PD PS PF PF PS PD at
-# 2.2 um, and CC to its right
+# 2.2 um
 set pair_y 22.5
 set pair_x 4.0
 set pair_pitch 2.2
-set cap_x 28.0
-set cap_y 23.6
 
-# Band C, the PMOS on vdd. Two rows of 2u/4u at 5.2 um share the vbp gates
-# across the gap between them: PB in the middle column, PT and PO in turn
-# around it, a dummy at each end. PC and PBC sit in a row above.
+# Band C, the PMOS on vdd. Two rows of eleven 2u/4u at 5.2 um share the vbp
+# gates across the gap between them: PB in the middle column, PT two columns
+# out on either side, PO in every other place, a dummy at each end. The lower
+# row holds one PO less and an extra dummy beside its end dummy. PC and PBC
+# sit in a row above.
 set c_pitch 5.2
+set c_columns 11
 set c2_y 38.92
 set c1_y [expr {$c2_y + 4.2}]
 set c3_y 49.8
@@ -154,8 +155,17 @@ set c3_x 20.8
 set c3_pitch 3.2
 
 # RZ column at the right, units 0.64 um apart in pSD and EXTBlock (EXTB.c)
-set rz_x 48.3
+set rz_x [expr {($c_columns - 1) * $c_pitch + 6.7}]
 set rz_y 1.4
+
+# CC is placed over the devices. The MIM sits between Metal5 and TopMetal1,
+# above the block's wiring in Metal1 to Metal4, and the kit's rules allow it
+# there. Beside the block it would more than double the area. The bottom
+# plate (pdb) faces the circuit.
+set cap_side 60
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set cap_x 25.4
+set cap_y 31.6
 
 # devices
 set names {ND_0 NS_0 NF_0 NF_1 NS_1 ND_1}
@@ -174,9 +184,12 @@ for {set i 0} {$i < 6} {incr i} {
     set pair($i) [danmir::mos pmos [lindex $names $i] 15 1 [expr {$pair_x + ($i - 2.5) * $pair_pitch}] $pair_y]
 }
 
-set c1_names {Dbias_0 PO_0 PT_0 PO_1 PB_0 PO_2 PT_1 PO_3 Dbias_1}
-set c2_names {Dbias_2 PO_4 PT_2 PO_5 PB_1 PO_6 PT_3 PO_7 Dbias_3}
-for {set i 0} {$i < 9} {incr i} {
+set c1_names {Dbias_0 PO_0 PO_1 PT_0 PO_2 PB_0 PO_3 PT_1 PO_4 PO_5 Dbias_1}
+set c2_names {Dbias_2 PO_6 PO_7 PT_2 PO_8 PB_1 PO_9 PT_3 PO_10 Dbias_3 Dbias_4}
+set c_last [expr {$c_columns - 1}]
+set c_middle [expr {$c_columns / 2}]
+set c_dummy [expr {$c_last - 1}]
+for {set i 0} {$i < $c_columns} {incr i} {
     set bias(c1,$i) [danmir::mos pmos [lindex $c1_names $i] 2 4 [expr {$i * $c_pitch}] $c1_y]
     set bias(c2,$i) [danmir::mos pmos [lindex $c2_names $i] 2 4 [expr {$i * $c_pitch}] $c2_y]
 }
@@ -190,8 +203,10 @@ for {set i 0} {$i < 5} {incr i} {
     }
 }
 
+# The generator stops at 30 um unless told otherwise, while MIM.g allows
+# 5625 um2.
 box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim CC w 18 l 18
+magic::gencell sg13g2::cap_cmim CC w $cap_side l $cap_side wmax 75 lmax 75
 select cell CC
 lassign [box values] x1 y1 x2 y2
 move to [format %.3f [expr {$cap_x - ($x2 - $x1) / 2.0}]] [format %.3f [expr {$cap_y - ($y2 - $y1) / 2.0}]]
@@ -207,7 +222,7 @@ set well_margin 1.62           ;# ntap ring and its well beyond the inner edge
 set pair_ring [list [expr {[dict get $pair(0) x] - 1.9}] [expr {$pair_y - 8.8}] \
                     [expr {[dict get $pair(5) x] + 1.9}] [expr {$pair_y + 8.8}]]
 danmir::ntap_ring {*}$pair_ring
-set bias_ring [list -3.4 [expr {$c2_y - 2.3}] [expr {8 * $c_pitch + 3.4}] [expr {$c3_y + 5.3}]]
+set bias_ring [list -3.4 [expr {$c2_y - 2.3}] [expr {$c_last * $c_pitch + 3.4}] [expr {$c3_y + 5.3}]]
 danmir::ntap_ring {*}$bias_ring
 lassign $pair_ring pair_x1 pair_y1 pair_x2 pair_y2
 lassign $bias_ring bias_x1 bias_y1 bias_x2 bias_y2
@@ -337,11 +352,13 @@ pdbias_spine $d3_spine $y_d3_pair $y_d3
 danmir::via via3 $d3_spine $y_gate_a1
 
 # CC: bottom plate (pdb) on the pdb spine through a via4 in the plate's
-# margin outside the MIM. The top plate (nz) leaves on TopMetal1 to a
-# TopVia1 beside the plate and goes down to the bottom head of RZ_5.
-danmir::via via4 $pdb_spine [expr {$cap_y - 9.3}]
-set nz_x [expr {$cap_x + 9.6 + 1.31}]
-danmir::rect metal6 [expr {$cap_x + 8.0}] [expr {$cap_y - 0.82}] [expr {$nz_x + 0.82}] [expr {$cap_y + 0.82}]
+# margin outside the MIM, below band A. The top plate (nz) leaves on
+# TopMetal1 to a TopVia1 beside the plate and goes down to the bottom head
+# of RZ_5.
+set y_pdb_cap [expr {$cap_y - $cap_half + 0.3}]
+danmir::via via4 $pdb_spine $y_pdb_cap
+set nz_x [expr {$cap_x + $cap_half + 1.31}]
+danmir::rect metal6 [expr {$cap_x + $cap_half - 1.6}] [expr {$cap_y - 0.82}] [expr {$nz_x + 0.82}] [expr {$cap_y + 0.82}]
 danmir::rect via5 [expr {$nz_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$nz_x + 0.31}] [expr {$cap_y + 0.31}]
 danmir::rect metal5 [expr {$nz_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$nz_x + 1.09}] [expr {$cap_y + 0.31}]
 set nz_via [expr {$nz_x + 0.79}]
@@ -353,9 +370,9 @@ danmir::rect metal3 [expr {$nz_column - 0.25}] [expr {$rz_y - 0.15}] [expr {$nz_
 danmir::via via2 $nz_column $rz_y
 danmir::via via3 $nz_column $rz_y
 
-# pdb: spine from NO up to PC, out at the right edge under the plate
+# pdb: spine from the plate's margin up to PC, out at the right edge
 set y_pdb_port 17.0
-danmir::vwire metal4 $pdb_spine [expr {$y_pdb_no - 0.15}] [expr {$c3_y + 1.35}] $track
+danmir::vwire metal4 $pdb_spine [expr {$y_pdb_cap - 0.15}] [expr {$c3_y + 1.35}] $track
 danmir::via via3 $pdb_spine $y_pdb_no
 danmir::via via3 $pdb_spine $y_pdb_port
 danmir::hwire metal3 [expr {$pdb_spine - 0.15}] $edge_right $y_pdb_port $track
@@ -364,48 +381,69 @@ danmir::hwire metal3 [expr {$pdb_spine - 0.15}] $edge_right $y_pdb_port $track
 # track along the gap. PB_1 is a diode from its right strip, and its left
 # strip joins the drain of PB_0 over the gap in metal2 (pbs), 0.02 um off
 # the strip centre to keep 0.21 um from the pads.
+# Over the extra dummy the upper gate stops at the track, clear of the
+# dummy's gate on vdd.
 set y_vbp [expr {($c1_y + $c2_y) / 2.0}]
-for {set i 1} {$i < 8} {incr i} {
+for {set i 1} {$i < $c_last} {incr i} {
     set x [dict get $bias(c1,$i) x]
-    danmir::vwire metal2 $x [expr {[dict get $bias(c2,$i) gate_top] - 0.145}] \
-        [expr {[dict get $bias(c1,$i) gate_bottom] + 0.145}] $track
+    if {$i == $c_dummy} {
+        set y_bottom [expr {$y_vbp - 0.15}]
+    } else {
+        set y_bottom [expr {[dict get $bias(c2,$i) gate_top] - 0.145}]
+    }
+    danmir::vwire metal2 $x $y_bottom [expr {[dict get $bias(c1,$i) gate_bottom] + 0.145}] $track
     danmir::via via2 $x $y_vbp
 }
-danmir::hwire metal3 [expr {[dict get $bias(c1,1) x] - 0.15}] [expr {[dict get $bias(c1,7) x] + 0.15}] $y_vbp $track
-pdbias_tie_right $bias(c2,4)
-set pbs_x [expr {[dict get $bias(c1,4) d] - 0.02}]
+danmir::hwire metal3 [expr {[dict get $bias(c1,1) x] - 0.15}] [expr {[dict get $bias(c1,$c_dummy) x] + 0.15}] \
+    $y_vbp $track
+pdbias_tie_right $bias(c2,$c_middle)
+set pbs_x [expr {[dict get $bias(c1,$c_middle) d] - 0.02}]
 danmir::vwire metal2 $pbs_x [expr {$c2_y + 0.77}] [expr {$c1_y - 0.77}] 0.2
 
 # Tracks of each row, mirrored about the gap: ns on the PO drains, vdd on
-# the sources, tail on the PT drains.
+# the sources, tail on the PT drains. The tail tracks reach left to the
+# tail spine.
+set tail_spine [dict get $pair(5) x]
+set pt_columns [list [expr {$c_middle - 2}] [expr {$c_middle + 2}]]
 foreach row {c1 c2} {
     set y [dict get $bias($row,0) y]
     set side [expr {$row eq "c1" ? 1 : -1}]
     set y_ns($row) [expr {$y + 0.6 * $side}]
     set y_tail_c($row) [expr {$y - 0.6 * $side}]
-    danmir::tie_dummy $bias($row,0)
-    danmir::tie_dummy $bias($row,8)
+    set dummies [list 0 $c_last]
+    if {$row eq "c2"} {
+        lappend dummies $c_dummy
+    }
+    set po_columns {}
+    for {set i 1} {$i < $c_last} {incr i} {
+        if {$i != $c_middle && $i ni $pt_columns && $i ni $dummies} {
+            lappend po_columns $i
+        }
+    }
+    foreach i $dummies {
+        danmir::tie_dummy $bias($row,$i)
+    }
 
     danmir::hwire metal3 [expr {$bias_x1 - 0.35}] [expr {$bias_x2 + 0.35}] $y $track
     danmir::drop_to_metal1 [expr {$bias_x1 - 0.2}] $y
     danmir::drop_to_metal1 [expr {$bias_x2 + 0.2}] $y
-    foreach i {0 8} {
+    foreach i $dummies {
         danmir::via via2 [dict get $bias($row,$i) d] $y
     }
-    for {set i 0} {$i < 9} {incr i} {
-        if {!($row eq "c2" && $i == 4)} {
+    for {set i 0} {$i < $c_columns} {incr i} {
+        if {!($row eq "c2" && $i == $c_middle)} {
             danmir::via via2 [dict get $bias($row,$i) s] $y
         }
     }
 
-    danmir::hwire metal3 [expr {[dict get $bias($row,1) d] - 0.15}] [expr {[dict get $bias($row,7) d] + 0.15}] \
-        $y_ns($row) $track
-    foreach i {1 3 5 7} {
+    danmir::hwire metal3 [expr {[dict get $bias($row,[lindex $po_columns 0]) d] - 0.15}] \
+        [expr {[dict get $bias($row,[lindex $po_columns end]) d] + 0.15}] $y_ns($row) $track
+    foreach i $po_columns {
         danmir::via via2 [dict get $bias($row,$i) d] $y_ns($row)
     }
-    danmir::hwire metal3 [expr {[dict get $bias($row,2) d] - 0.15}] [expr {[dict get $bias($row,6) d] + 0.15}] \
-        $y_tail_c($row) $track
-    foreach i {2 6} {
+    danmir::hwire metal3 [expr {min($tail_spine, [dict get $bias($row,[lindex $pt_columns 0]) d]) - 0.15}] \
+        [expr {[dict get $bias($row,[lindex $pt_columns 1]) d] + 0.15}] $y_tail_c($row) $track
+    foreach i $pt_columns {
         danmir::via via2 [dict get $bias($row,$i) d] $y_tail_c($row)
     }
 }
@@ -450,7 +488,6 @@ danmir::via via2 [dict get $pbc s] $c3_y
 pdbias_spine $vbp_spine $y_vbp $c3_y
 pdbias_spine $ns_spine $y_ns(c2) $y_ns_c3
 danmir::via via3 $ns_spine $y_ns(c1)
-set tail_spine [dict get $pair(5) x]
 pdbias_spine $tail_spine $y_tail $y_tail_c(c1)
 danmir::via via3 $tail_spine $y_tail_c(c2)
 pdbias_spine $vbc_spine $y_vbc_a2 $y_vbc_c3
@@ -472,7 +509,7 @@ for {set x [expr {$ring_x1 + 1.0}]} {$x < $ring_x2} {set x [expr {$x + 5.0}]} {
 }
 danmir::rect metal2 $edge_left $vdd_strap_bottom $edge_right $vdd_strap_top
 set well_top [expr {$bias_y2 + 0.5}]
-foreach i {0 4 8} {
+foreach i [list 0 $c_middle $c_last] {
     set x [dict get $bias(c1,$i) x]
     danmir::vwire metal2 $x [expr {$well_top - 0.3}] $vdd_strap_bottom 0.6
     danmir::via via1 $x $well_top
@@ -483,8 +520,8 @@ danmir::port sense metal3 [expr {$edge_left + 0.15}] $y_sense
 danmir::port fb metal3 [expr {$edge_right - 0.15}] $y_fb
 danmir::port pdb metal3 [expr {$edge_right - 0.15}] $y_pdb_port
 danmir::port iref metal3 [expr {$edge_left + 0.15}] $y_iref
-danmir::port vdd metal2 [dict get $bias(c1,4) x] [expr {$vdd_strap_bottom + $strap / 2.0}]
-danmir::port vss metal2 [dict get $bias(c1,4) x] [expr {$vss_strap_bottom + $strap / 2.0}]
+danmir::port vdd metal2 [dict get $bias(c1,$c_middle) x] [expr {$vdd_strap_bottom + $strap / 2.0}]
+danmir::port vss metal2 [dict get $bias(c1,$c_middle) x] [expr {$vss_strap_bottom + $strap / 2.0}]
 
 danmir::finish pdbias
 quit -noprompt

@@ -1,6 +1,7 @@
-"""1 % settling time of the output current after a step of the photodiode current."""
+"""1 % settling time and overshoot of the output current after a step of the photodiode current."""
 
 import argparse
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -20,6 +21,7 @@ class Settling:
     final: float
     ai: float
     settle: float | None = None
+    overshoot: float | None = None
     problems: list[str] = field(default_factory=list)
 
 
@@ -92,6 +94,14 @@ def measure(time, iout, before, after, t_step, limit):
     if result.problems:
         return result
 
+    # overshoot past the final value, in the direction of the step
+    # The peak is sought before the final window: a trace still creeping
+    # towards its end passes the window's own mean, and that is no overshoot.
+    step = final - start_level
+    early = y[t < time[-1] - FINAL_WINDOW]
+    peak = np.max(early, initial=y[0]) if step > 0 else np.min(early, initial=y[0])
+    result.overshoot = max(0.0, (peak - final) / step)
+
     # last exit from the final band
     if not outside.size:
         result.settle = 0.0
@@ -103,10 +113,16 @@ def measure(time, iout, before, after, t_step, limit):
     return result
 
 
+def suffix(text):
+    if not re.fullmatch(r"[A-Za-z0-9]+", text):
+        raise argparse.ArgumentTypeError(f"suffix must be letters and digits, got {text!r}")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.settling",
-        description="1 % settling of the output current after an input step. "
+        description="1 % settling and overshoot of the output current after an input step. "
                     "Values in A and s, SPICE suffixes allowed (1u, 100n).")
     parser.add_argument("file", help="wrdata file with columns time, iout")
     parser.add_argument("--ipd", nargs=2, type=cli.number, required=True,
@@ -115,15 +131,20 @@ def main():
                         help="time of the input edge")
     parser.add_argument("--limit", type=cli.number, required=True, metavar="L",
                         help="settling limit (the record must run 3 L after the edge)")
+    parser.add_argument("--suffix", type=suffix, metavar="S",
+                        help="name the figures ai_S, settle_S_us and overshoot_S_pct, "
+                             "for a second record of the same bench")
     args = parser.parse_args()
+    tag = f"_{args.suffix}" if args.suffix else ""
 
     _, data = read(args.file, 2, scale="time")
     result = measure(data[:, 0], data[:, 1], args.ipd[0], args.ipd[1],
                      args.t_step, args.limit)
-    cli.figure("ai", result.ai)
+    cli.figure(f"ai{tag}", result.ai)
     if result.settle is None:
         raise MeasError("no settling time: " + "; ".join(result.problems))
-    cli.figure("settle_us", result.settle * 1e6)
+    cli.figure(f"settle{tag}_us", result.settle * 1e6)
+    cli.figure(f"overshoot{tag}_pct", result.overshoot * 100)
 
 
 if __name__ == "__main__":

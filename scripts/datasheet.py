@@ -254,6 +254,23 @@ def read_log_figures(path, names):
     return figures
 
 
+def read_load_range(run, corners):
+    """A corner each: the worst peaking with a 2 pF photodiode over the runs of ac_zb_load that print it,
+    where it falls, and the overshoot and settling of step_zb_load with 2 pF."""
+    figures = {}
+    for corner in corners:
+        points = sorted((run / "spec/ac_zb_load").glob(f"{corner}_cpd_1p_*"))
+        if not points:
+            raise DatasheetError(f"{run / 'spec/ac_zb_load'}: no run of {corner} with the 1 pF photodiode")
+        peaking = [(read_log_figures(point / "run.log", ["peaking_2p_db"])["peaking_2p_db"],
+                    point.name.removeprefix(f"{corner}_cpd_1p_")) for point in points]
+        worst, where = max(peaking, key=lambda pair: pair[0])
+        step = read_log_figures(run / "spec/step_zb_load" / corner / "post.log",
+                                ["overshoot_2p_pct", "settle_2p_us"])
+        figures[corner] = (worst, where, step["overshoot_2p_pct"], step["settle_2p_us"])
+    return figures
+
+
 def read_log_series(path, name):
     """Every value printed under one name, in the order of the log."""
     values = []
@@ -573,12 +590,14 @@ def second_channel(config, verdict, judged, typical, vinp, run, pictures=()):
     ] if pictures else []))
 
 
-def zero_bias(config, verdict, judged, typical, low, run, run_vss, pictures=()):
+def zero_bias(config, verdict, judged, typical, low, load, run, run_vss, pictures=()):
     """The section of the zero-bias connection. low holds, a corner each, the gain at 20 nA
-    with the photodiode to vss and at zero bias."""
+    with the photodiode to vss and at zero bias, and load the figures with a 2 pF photodiode."""
     command = f"signoff run {config['path']}"
-    view = view_of(config)
+    view = view_of(config).replace("`", "")
     rows = [[corner, number(vss), number(zero)] for corner, (vss, zero) in low.items()]
+    load_rows = [[corner, f"{number(peaking)} ({where.replace('_', ' ')})", number(overshoot), number(settle)]
+                 for corner, (peaking, where, overshoot, settle) in load.items()]
     parts = [
         DESCRIPTION3,
         "### Results of the zero-bias connection",
@@ -592,6 +611,15 @@ def zero_bias(config, verdict, judged, typical, low, run, run_vss, pictures=()):
         "The next plot shows the photodiode-referred gain against the photodiode current in both connections, from "
         "the DC sweep of the `model` bench of `danmir` (dashed) and of `transfer_zb` (solid).",
         "![gain in both connections](gain_zb.png)",
+        "### Load range of pdbias",
+        "The follower is stable with the photodiode from 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to "
+        "`vss` (the pad, protection and trace of an off-chip photodiode), at 20 nA, 200 nA, 1 uA and 2 uA "
+        "(`phase_margin_zb_load`). The peaking and the step response hold their limits with a photodiode of 0.5 pF "
+        "and 1 pF (`peaking_zb_load`, `settling_zb_load`, `overshoot_zb_load`). A 2 pF photodiode is less damped "
+        "whatever the follower does, so its figures have no limit. The benches print them, and the table gives "
+        f"them from the same run ({view}): the worst `peaking_2p_db` of `ac_zb_load` with the wiring and current "
+        "where it falls, and `overshoot_2p_pct` and `settle_2p_us` of `step_zb_load` (0.1 to 1 uA, 5 pF of wiring).",
+        table(["Corner", "Peaking at 2 pF (dB)", "Overshoot at 2 pF (%)", "Settling at 2 pF (us)"], load_rows),
     ]
     if pictures:
         parts += ["### Layout of pdbias", picture_table(pictures)]
@@ -675,7 +703,8 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
                for corner in corners3}
         pictures3 = [cell for cell in config3["layouts"] if cell not in config["layouts"]]
         check_pictures(doc, pictures3)
-        text += "\n" + zero_bias(config3, verdict3, judged3, typical3, low, run3, run, pictures3) + "\n"
+        load = read_load_range(run3, corners3)
+        text += "\n" + zero_bias(config3, verdict3, judged3, typical3, low, load, run3, run, pictures3) + "\n"
         readme_text = replace_block(readme_text, results_block(config3, verdict3, judged3, typical3, run3),
                                     readme, BEGIN3, END3)
         title3 = f"signoff run {config3['path']} and {config['path']}, {view_of(config3).replace('`', '')}"

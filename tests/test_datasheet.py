@@ -331,6 +331,19 @@ def project3(project2, tmp_path):
             "".join(f"ai = {value}\nai_pin = 100.4\noffset_mv = 1.0\n" for value in (100.3, 100.2, 100.0, low_zero)))
         write_wrdata(run3 / "spec/transfer_zb" / corner / "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"],
                      np.column_stack([ipd, 100 * ipd, ipd]))
+    # the worst 2 pF peaking comes first at tt and last at ss
+    for corner, peaking in (("tt", (1.25, 0.5)), ("ss", (0.25, 0.75))):
+        for wiring, value in zip(("cwire_0_ipd_2u", "cwire_5p_ipd_200n"), peaking):
+            point = run3 / "spec/ac_zb_load" / f"{corner}_cpd_1p_{wiring}"
+            point.mkdir(parents=True)
+            (point / "run.log").write_text(f"peaking_db = 0.1\npeaking_2p_db = {value}\n")
+        point = run3 / "spec/ac_zb_load" / f"{corner}_cpd_0.5p_cwire_0_ipd_2u"
+        point.mkdir(parents=True)
+        (point / "run.log").write_text("peaking_db = 3.0\n")
+        (run3 / "spec/step_zb_load" / corner).mkdir(parents=True)
+        (run3 / "spec/step_zb_load" / corner / "post.log").write_text(
+            f"settle_us = 1.5\novershoot_pct = 10.0\nsettle_2p_us = {2 if corner == 'tt' else 3}.5\n"
+            f"overshoot_2p_pct = {14 if corner == 'tt' else 19}.0\n")
     project2["readme"].write_text(README3)
     return project2 | {"run3": run3, "config3": CONFIG3}
 
@@ -347,6 +360,13 @@ def test_zero_bias_lands_in_its_own_block(project3):
     assert (project3["doc"] / "gain_zb.png").read_bytes().startswith(datasheet.PNG_SIGNATURE)
 
 
+def test_load_range_takes_the_worst_2p_peaking_of_each_corner(project3):
+    generate(project3)
+    text = (project3["doc"] / "datasheet.md").read_text().split("### Load range of pdbias")[1]
+    assert "| tt | 1.250 (cwire 0 ipd 2u) | 14.00 | 2.500 |" in text
+    assert "| ss | 0.7500 (cwire 5p ipd 200n) | 19.00 | 3.500 |" in text
+
+
 BROKEN3 = {
     "no zero-bias report": lambda paths: (paths["run3"] / "report.json").unlink(),
     "no transfer log of danmir": lambda paths: (paths["run"] / "spec/transfer/ss/run.log").unlink(),
@@ -354,6 +374,11 @@ BROKEN3 = {
         "ai_pin = 100\n"),
     "no zero-bias curve": lambda paths: (paths["run3"] / "spec/transfer_zb/ss/dc.txt").unlink(),
     "no zero-bias markers": lambda paths: paths["readme"].write_text(README2),
+    "no 2 pF peaking run": lambda paths: [shutil.rmtree(point) for point in
+                                          (paths["run3"] / "spec/ac_zb_load").glob("ss_cpd_1p_*")],
+    "garbled 2 pF peaking": lambda paths: (paths["run3"] / "spec/ac_zb_load/tt_cpd_1p_cwire_0_ipd_2u/run.log")
+    .write_text("peaking_2p_db = failed\n"),
+    "no 2 pF step": lambda paths: (paths["run3"] / "spec/step_zb_load/ss/post.log").unlink(),
     "configuration without run": lambda paths: paths.update(run3=None),
 }
 

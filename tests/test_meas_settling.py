@@ -20,6 +20,19 @@ def first_order(time, start, final, t_step, tau):
     return final + (start - final) * np.exp(-later / tau)
 
 
+def second_order(time, start, final, t_step, zeta, f_natural):
+    omega = 2 * math.pi * f_natural
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    later = np.clip(time - t_step, 0, None)
+    decay = np.exp(-zeta * omega * later) * (
+        np.cos(damped * later) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * later))
+    return final + (start - final) * decay
+
+
+def peak_overshoot(zeta):
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
 # known answers
 
 def test_rising_step():
@@ -70,6 +83,39 @@ def test_gain_limits():
         assert (result.settle is not None) == settles, gain
 
 
+# overshoot
+
+@pytest.mark.parametrize("start, final, zeta", [
+    (10e-6, 100e-6, 0.5),
+    (10e-6, 100e-6, 0.7),
+    (100e-6, 10e-6, 0.3),
+    (100e-6, 10e-6, 0.6),
+])
+def test_second_order_overshoot(start, final, zeta):
+    time = uneven_time(15e-6)
+    iout = second_order(time, start, final, 5e-6, zeta, 1e6)
+    result = measure(time, iout, start / 100, final / 100, 5e-6, 3e-6)
+    assert result.overshoot == pytest.approx(peak_overshoot(zeta), rel=2e-3)
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 1e-6])
+@pytest.mark.parametrize("start, final", [(10e-6, 100e-6), (100e-6, 10e-6)])
+def test_monotonic_step_has_no_overshoot(start, final, tau):
+    time = uneven_time(15e-6)
+    iout = first_order(time, start, final, 5e-6, tau)
+    result = measure(time, iout, start / 100, final / 100, 5e-6, 3e-6)
+    assert result.overshoot == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, final, spike", [(10e-6, 100e-6, 150e-6), (100e-6, 10e-6, 0.0)])
+def test_overshoot_ignores_the_trace_before_the_edge(start, final, spike):
+    time = uneven_time(15e-6)
+    iout = second_order(time, start, final, 5e-6, 0.5, 1e6)
+    iout[(time > 2e-6) & (time < 2.2e-6)] = spike
+    result = measure(time, iout, start / 100, final / 100, 5e-6, 3e-6)
+    assert result.overshoot == pytest.approx(peak_overshoot(0.5), rel=2e-3)
+
+
 # no settling figure
 
 def test_flat_trace():
@@ -118,8 +164,8 @@ def test_cli_on_ngspice_output():
     assert result.returncode == 0, result.stderr
     # the bench's 1 ns input ramp acts as a step at its middle
     assert figures(result.stdout) == pytest.approx(
-        {"ai": 100, "settle_us": 0.3 * math.log(90) + 0.0005}, rel=2e-3)
-    assert result.stdout.count("=") == 2
+        {"ai": 100, "settle_us": 0.3 * math.log(90) + 0.0005, "overshoot_pct": 0}, rel=2e-3)
+    assert result.stdout.count("=") == 3
 
 
 def test_cli_plain_numbers(tmp_path):
@@ -130,6 +176,29 @@ def test_cli_plain_numbers(tmp_path):
                       "--limit", "3e-6")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["settle_us"] == pytest.approx(0.2 * math.log(90), rel=2e-3)
+
+
+@pytest.mark.parametrize("suffix", [None, "2p"])
+def test_cli_overshoot_and_suffix(tmp_path, suffix):
+    time = uneven_time(15e-6)
+    path = write_wrdata(tmp_path / "step.dat", ["time", "iout"],
+                        zip(time, second_order(time, 100e-6, 10e-6, 5e-6, 0.5, 1e6)))
+    options = ["--suffix", suffix] if suffix else []
+    result = run_meas("settling", path, "--ipd", "1u", "100n", "--t-step", "5u",
+                      "--limit", "3u", *options)
+    assert result.returncode == 0, result.stderr
+    tag = f"_{suffix}" if suffix else ""
+    values = figures(result.stdout)
+    assert sorted(values) == sorted([f"ai{tag}", f"settle{tag}_us", f"overshoot{tag}_pct"])
+    assert values[f"overshoot{tag}_pct"] == pytest.approx(100 * peak_overshoot(0.5), rel=2e-3)
+
+
+@pytest.mark.parametrize("suffix", ["", "2 p", "2p_us", "-x"])
+def test_cli_bad_suffix(suffix):
+    result = run_meas("settling", CASES / "rc_step.dat", "--ipd", "100n", "1u",
+                      "--t-step", "5u", "--limit", "3u", f"--suffix={suffix}")
+    assert_fails(result)
+    assert "--suffix" in result.stderr
 
 
 @pytest.mark.parametrize("final, reason", [(100e-6, "never leaves"), (70e-6, "70 times")])
@@ -151,9 +220,11 @@ def test_cli_short_record():
     assert "3 x limit" in result.stderr
 
 
+@pytest.mark.parametrize("options", [[], ["--suffix", "2p"]])
 @pytest.mark.parametrize("kind", ["missing", "empty", "garbled", "header"])
-def test_cli_bad_input(tmp_path, kind):
+def test_cli_bad_input(tmp_path, kind, options):
     path = broken_inputs(tmp_path, ["time", "iout"])[kind]
-    result = run_meas("settling", path, "--ipd", "100n", "1u", "--t-step", "1n", "--limit", "1n")
+    result = run_meas("settling", path, "--ipd", "100n", "1u", "--t-step", "1n", "--limit", "1n",
+                      *options)
     assert_fails(result)
     assert BROKEN_REASONS[kind] in result.stderr

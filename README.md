@@ -175,11 +175,19 @@ The stage 2 ratio of `nmirror` alone has a sigma of 0.95 % at ss over 30
 samples (`stage2_sigma_p`), and the saturation margins of Q2 and Q4 at 2 uA,
 where `outn` sits lowest, are at least 34 mV (ff) and 99 mV (ss_hot, with
 the wcs load), from `q2_margin_mv` and `q4_margin_mv` of `transfer_p`. The
-crosstalk is the settled change of one output, averaged over 5 us before and
-after the other input steps from 0 to 2 uA in a transient. It reads 0 at
-every corner, because the channels share only the gate voltage `vcp`, which
-carries no current into `nibias`, and the ideal supply of the benches. A
-supply with a series impedance would couple them through it.
+crosstalk bench feeds `danmir2` through 10 Ohm from the supply source, shared
+by both channels. The second photodiode returns to the IP's `vdd` pin behind
+it, the mirror of the first on `vss`, and the reference current comes from
+the supply source. One output is held at 1 uA while the other input
+steps from 0 to 2 uA, and the figure is the larger of the settled change
+(averaged over 5 us before and after the step) and the peak deviation after
+the edge, in percent of the quiet output. The settled change stays under
+0.0001 %, so the peak sets the figure, from `in` to `outn`: 0.46 % at tt,
+0.51 % at ss, 0.41 % at ss_hot, 0.42 % at ff and 0.54 % at ff_cold, and at
+most 0.0014 % the other way (`signoff run signoff/danmir2.toml`, every leaf
+extracted). Most of the peak comes through the shared gate voltage `vcp`
+during the edge, since a scratch run with an ideal supply, not kept, read
+0.37 % to 0.49 %.
 
 Before the leaves of the second channel were drawn, the same configuration
 ran with `pdrccm`, `nmirror` and `nibias` from their schematics and estimated
@@ -213,10 +221,12 @@ the input pole of `danmir` moves up as well.
 
 `pdbias` is a two-stage amplifier. A PMOS input pair (PS and PF, 15u/1u,
 two units a side in common centroid) drives an NMOS mirror load, and an NMOS
-common-source stage (NO) under a cascoded 4 uA PMOS source (PO with PC)
+common-source stage (NO) under a cascoded 5.5 uA PMOS source (PO with PC)
 sources the photodiode current out of `pdb`. The Miller capacitor CC
-(0.49 pF cap_cmim) with its nulling resistor RZ (six rppd units, about
-93 kOhm) sets the loop. All bias comes from its own 1 uA reference at `iref`.
+(5.4 pF cap_cmim, drawn over the devices) with its nulling resistor RZ (six
+rppd units, about 93 kOhm) sets the loop. CC makes the follower slow, about
+1.7 MHz, so that it stays stable and damped when the photodiode sits off the
+chip with its pad, protection and trace on the joint. All bias comes from its own 1 uA reference at `iref`.
 `fb` is the inverting input, joined to `pdb` at the photodiode, so the loop of
 the follower closes there, and the loop bench breaks it at that joint with
 Tian's probe.
@@ -262,18 +272,30 @@ ss_hot, 100.1 at ff and 101.0 at ff_cold, against 76.9, 71.2, 80.0, 84.7 and
 75.6 with the photodiode returned to `vss` (the last level of `transfer_zb`
 and of `transfer` in `signoff run signoff/danmir.toml`). The shunt takes
 under 0.002 nA there. The highest figure, 102.6 at ss and 200 nA, is the
-pin ratio of `danmir` itself. The lowest bandwidth is 2582 kHz at ss_hot and
+pin ratio of `danmir` itself. The lowest bandwidth is 1751 kHz at ff and
 1 uA, against 1112 kHz with the photodiode to `vss` and 2.96 MHz with an
 ideal 8 MHz follower in place of `pdbias` (a probe run made before `pdbias`
 was designed and not kept, which this project has not run again), and the
-peaking stays at 0.44 dB or less. The offset is -7.5 mV
-to 7.4 mV as mean -3 and +3 sigma of 30 samples at its worst corner and
-current (ff, 2 uA), from a sigma of about 2.4 mV, more than the 1.9 mV of
-`pdbias` alone with other samples (`pdbias_offset` of `signoff sim
-signoff/pdbias.toml --samples 30` at tt). `pdbias` draws about 7.5 uA, more
-than the 6 uA of the plan, because its output stage needs a 4 uA source to
-keep 65 degrees at 2 uA (`doc/design_notes.rst`), and the two IPs together
-draw 9.52 uA at tt.
+peaking stays at 0.43 dB or less. The faster `pdbias` drawn before, with a
+0.49 pF CC, reached 2582 kHz but rang with an off-chip photodiode
+(`doc/design_notes.rst`). The offset is -5.3 mV to 6.1 mV as mean -3 and +3
+sigma of 30 samples at its worst corner and current (ff, 20 nA). `pdbias`
+draws about 9 uA, more than the 6 uA of the plan, because its output stage
+needs a 5.5 uA source to keep its margin at 2 uA with 5 pF on `pdb`, and the
+two IPs together draw 11.07 uA at tt.
+
+The follower holds at least 55.7 degrees of phase margin (ss, 0.5 pF
+photodiode without wiring, 1 uA) over its load range: the photodiode at
+0.5 pF, 1 pF and 2 pF, each with 0 and 5 pF from the joint to `vss`, at
+20 nA, 200 nA, 1 uA and 2 uA (`phase_margin_zb_load`). With a photodiode of
+0.5 pF or 1 pF the peaking stays at 0.51 dB or less (`peaking_zb_load`), and
+the 0.1 to 1 uA step with 1 pF and 5 pF of wiring settles within 1.96 us
+with at most 13.3 % overshoot (ff). A 2 pF photodiode is less damped
+whatever the follower does, so its figures are printed with no limit: at
+most 1.15 dB of peaking (ff, 5 pF of wiring, 200 nA, `peaking_2p_db` of
+`ac_zb_load`), and 11.7 % (ss) to 19.7 % (ff) overshoot with settling
+within 2.53 us (`overshoot_2p_pct` and `settle_2p_us` of `step_zb_load`),
+all from the same run with `danmir` and `pdbias` extracted.
 
 The stretch row `gain_range` of `signoff/danmir.toml` stays pending, since
 its bench returns the photodiode to `vss`. The same limit, 97 to 103 from
