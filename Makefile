@@ -21,10 +21,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
 SHORT_BENCHES2 := gain_p ac_p loop_p step_p startup_p difference common_mode crosstalk
-SHORT_BENCHES3 := gain_zb ac_zb loop_zb step_zb startup_zb open_zb
+SHORT_BENCHES3 := gain_zb ac_zb ac_zb_load loop_zb step_zb step_zb_load startup_zb open_zb
 LONG_THD_CORNERS := tt ss
 
-.PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings model long-thd datasheet clean
+.PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings crossings1 crossings2 crossings_zb model long-thd datasheet clean
 
 all: characterise
 
@@ -124,14 +124,23 @@ characterise: netlists layout
 
 # short benches at the crossings of the specification's ranges, recorded with
 # every run's exit code, failures included
-crossings: netlists layout
-	@$(call crossing_runs,corners/crossings.toml,$(SHORT_BENCHES)) | tee records/crossings.txt
-	@$(call crossing_runs,corners/crossings2.toml,$(SHORT_BENCHES2)) | tee records/crossings2.txt
-	@$(call crossing_runs,corners/crossings_zb.toml,$(SHORT_BENCHES3)) | tee records/crossings_zb.txt
-	@! grep -q '^exit [1-9]' records/crossings.txt records/crossings2.txt records/crossings_zb.txt
+# (make crossings1, crossings2 or crossings_zb runs one configuration)
+crossings: crossings1 crossings2 crossings_zb
+
+crossings1: netlists layout
+	@$(call crossing_runs,corners/crossings.toml,$(SHORT_BENCHES),crossings1) | tee records/crossings.txt
+	@! grep -q '^exit [1-9]' records/crossings.txt
+
+crossings2: netlists layout
+	@$(call crossing_runs,corners/crossings2.toml,$(SHORT_BENCHES2),crossings2) | tee records/crossings2.txt
+	@! grep -q '^exit [1-9]' records/crossings2.txt
+
+crossings_zb: netlists layout
+	@$(call crossing_runs,corners/crossings_zb.toml,$(SHORT_BENCHES3),crossings_zb) | tee records/crossings_zb.txt
+	@! grep -q '^exit [1-9]' records/crossings_zb.txt
 
 define crossing_runs
-{ echo "$$ make crossings"; \
+{ echo "$$ make $(3)"; \
 for corner in $(CROSSINGS); do \
   for bench in $(2); do \
     echo "$$ signoff sim $(1) $$bench --corner $$corner"; \

@@ -446,7 +446,8 @@ Cause: a slower follower bootstraps the photodiode capacitance over a smaller
 band, so the input node of ``danmir`` is less damped.
 
 Fix: CC stays at 18 um a side (0.49 pF). The highest peaking is 0.43 dB
-(ss_hot, 2 uA).
+(ss_hot, 2 uA). This CC was later grown to 5.4 pF for the load range of the
+photodiode (Ringing with an off-chip photodiode, below).
 
 Mirror load against its pole
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -538,7 +539,27 @@ overshoot at 1 pF with 5 pF 8.6 % (ss) to 13.1 % (ff), and the settling at
 most 1.96 us. A 63 um CC cut the worst overshoot to 12.1 % for a little
 bandwidth and area, and was not needed.
 
-The price is bandwidth. ``bandwidth_zb`` at 1 uA falls from 2582 kHz to about
-1750 kHz at its worst corner, still well above the row's 700 kHz but under
+The price is bandwidth and settling time. ``settling_zb`` grows from 0.58 us
+to 2.02 us (ss_hot, limit 3 us), and ``bandwidth_zb`` at 1 uA falls from
+2582 kHz to about 1750 kHz at its worst corner, still well above the row's 700 kHz but under
 the 2 MHz that the plan set as a goal. Every faster follower above missed the
 overshoot row at 1 pF with 5 pF of wiring within the current budget.
+
+With ``pdbias`` drawn and extracted, ``signoff run signoff/danmir_zb.toml``
+gives at least 55.7 degrees over the load range (ss, 0.5 pF without wiring,
+1 uA), at most 0.51 dB of peaking at 0.5 pF and 1 pF (ff, 1 pF with 5 pF,
+200 nA), 9.0 % (ss) to 13.3 % (ff) overshoot and 1.96 us settling (ss_hot)
+at 1 pF with 5 pF, and a lowest ``bandwidth_zb`` of 1751 kHz (ff). The cell
+grew from 4724 um2 to 5448 um2.
+
+Capacitor generator capped at 30 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Asked for a 60 um Miller capacitor, Magic's generator drew one 30 um a side
+and gave no message.
+
+Cause: the kit's ``cap_cmim`` generator clamps width and length to its
+default maximum of 30 um, while the kit's rules allow larger plates.
+
+Fix: ``layout/pdbias.tcl`` passes ``wmax 75 lmax 75`` to the generator, and
+the capacitor, 60 um a side, is drawn over the devices of the cell.

@@ -6,7 +6,8 @@ the specification and the plan. They worked concrete cases by hand from the
 kit's model files and ran no simulation. A second reading of the plan later
 added the case on the regulator ratio (row 9), a review of the plan for
 the whole IP drawn and the complementary channel added rows 10 to 13, and a
-review of the zero-bias return added rows 14 to 16. The
+review of the zero-bias return added rows 14 to 16, and a review of its
+load range row 17. The
 table keeps each finding, how serious it was, what we changed, and the test
 or run that now covers it. Where a run names the extracted IP, every leaf
 (``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
@@ -199,12 +200,12 @@ their extracted layouts.
        its tail.
      - serious
      - ``pdbias`` has two stages: the PMOS pair into an NMOS mirror, then an
-       NMOS stage under a cascoded 4 uA PMOS source, Miller-compensated.
-       Its DC loop gain is 81 dB to 91 dB.
-     - ``offset_zb`` in ``signoff run signoff/danmir_zb.toml``: -7.5 mV to
-       7.4 mV as mean -3 and +3 sigma at its worst corner (ff, 2 uA), and
+       NMOS stage under a cascoded 5.5 uA PMOS source, Miller-compensated.
+       Its DC loop gain is 79 dB to 91 dB.
+     - ``offset_zb`` in ``signoff run signoff/danmir_zb.toml``: -5.3 mV to
+       6.1 mV as mean -3 and +3 sigma at its worst corner (ff, 20 nA), and
        the nominal offset moves by under 0.3 mV between 20 nA and 2 uA.
-       ``pdbias_offset`` of ``signoff/pdbias.toml``: -0.03 mV to -0.04 mV
+       ``pdbias_offset`` of ``signoff/pdbias.toml``: 0.05 mV to 0.10 mV
        while sourcing 2 uA.
    * - 15
      - The phase margin of the follower could not be shown: a cell with no
@@ -216,15 +217,37 @@ their extracted layouts.
        ``pdb`` at the photodiode. Tian's probe sits between ``pdb`` and that
        joint, where every loop passes.
      - ``phase_margin_zb`` (``loop_zb``) at 20 nA, 200 nA, 1 uA and 2 uA:
-       at least 64.4 degrees (ff, 2 uA), with a DC loop gain of 81 dB or
-       more, and ``peaking_zb`` at most 0.44 dB (ss_hot, 2 uA).
+       at least 91.1 degrees (ff, 20 nA), with a DC loop gain of 79 dB or
+       more, and ``peaking_zb`` at most 0.43 dB (ff, 200 nA); over the load
+       range of row 17, ``phase_margin_zb_load``.
    * - 16
      - The budget of the buffer did not add up: 7.5 uA of quiescent current
        rather than 6 uA, and a Gm that a 3 uA tail cannot reach.
      - minor
-     - The tail is 2 uA, and the output stage takes 4 uA so that it keeps
-       its gm at 2 uA; ``pdbias`` draws about 7.5 uA. The bandwidth comes
-       from the pair's gm over CC.
-     - ``quiescent_zb``: 9.52 uA at tt for ``danmir`` and ``pdbias``
-       together, both references included; ``bandwidth_zb``: at least
-       2582 kHz (ss_hot).
+     - The tail is 2 uA, and the output stage takes 5.5 uA so that it
+       keeps its gm at 2 uA with 5 pF on ``pdb`` (row 17); ``pdbias`` draws
+       about 9 uA. The bandwidth comes from the pair's gm over CC.
+     - ``quiescent_zb``: 11.07 uA at tt for ``danmir`` and ``pdbias``
+       together, both references included, under 12 uA; ``bandwidth_zb``:
+       at least 1751 kHz (ff).
+   * - 17
+     - Peaking and overshoot limits at a 2 pF photodiode cannot be met by
+       any follower. With a follower of bandwidth wf, ``in`` sees
+       gm1 + s Cg + s Cpd s/(s + wf), whose damping has a floor of
+       sqrt(Cg/Ct), 0.48 at 2 pF with Cg about 0.6 pF: about 1.5 dB to 2 dB
+       of peaking and about 20 % overshoot for any wf from about 0.14 to
+       1.95 times gm1/Cg. The ``pdbias`` drawn then, with a 0.49 pF CC,
+       also rang with 5 pF of wiring on the joint: 6.4 degrees of phase
+       margin at ff with a 2 pF photodiode and 2 uA.
+     - serious
+     - Peaking (at most 1 dB) and overshoot (at most 15 %) are held at
+       0.5 pF and 1 pF, each with 0 and 5 pF of wiring, and the phase
+       margin also at 2 pF; the 2 pF peaking and overshoot are printed with
+       no limit. ``pdbias`` became a slow follower: CC of 5.4 pF, so it
+       crosses at about 1.7 MHz, and an output source of 5.5 uA.
+     - ``phase_margin_zb_load``: at least 55.7 degrees (ss, 0.5 pF without
+       wiring, 1 uA); ``peaking_zb_load``: at most 0.51 dB (ff, 1 pF with
+       5 pF, 200 nA); ``settling_zb_load``: 1.96 us (ss_hot) and
+       ``overshoot_zb_load``: 13.3 % (ff), at 1 pF with 5 pF; printed at
+       2 pF: 1.15 dB peaking (ff) and 11.7 % to 19.7 % overshoot; all in
+       ``signoff run signoff/danmir_zb.toml``.

@@ -165,7 +165,7 @@ The run of `signoff run signoff/danmir2.toml` in `build/signoff/danmir2` ended i
 | `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_p` | met |
 | `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted | `difference` | met |
 | `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.549 to 7.838 | 9.202 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode` | met |
-| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0 | 0 (tt) | % | extracted | `crosstalk` | met |
+| `crosstalk`: largest deviation of either output at 1 uA, settled or peak, when the other input steps from 0 to 2 uA, both channels fed through 10 Ohm (own row) | <= 1 | 0.001168 to 0.4597 | 0.5394 (ff_cold) | % | extracted | `crosstalk` | met |
 | `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted | `startup_p` | met |
 | `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009475 (ss, sigma/mean of 30 samples) |  | extracted | `nmirror_ratio` | met |
 
@@ -226,8 +226,8 @@ sources the photodiode current out of `pdb`. The Miller capacitor CC
 (5.4 pF cap_cmim, drawn over the devices) with its nulling resistor RZ (six
 rppd units, about 93 kOhm) sets the loop. CC makes the follower slow, about
 1.7 MHz, so that it stays stable and damped when the photodiode sits off the
-chip with its pad, protection and trace on the joint. All bias comes from its own 1 uA reference at `iref`.
-`fb` is the inverting input, joined to `pdb` at the photodiode, so the loop of
+chip with its pad, protection and trace on the joint. All bias comes from
+its own 1 uA reference at `iref`. `fb` is the inverting input, joined to `pdb` at the photodiode, so the loop of
 the follower closes there, and the loop bench breaks it at that joint with
 Tian's probe.
 
@@ -254,16 +254,20 @@ The run of `signoff run signoff/danmir_zb.toml` in `build/signoff/danmir_zb` end
 |---|---|---|---|---|---|---|---|
 | `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted | `transfer_zb` | met |
 | `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb` | met |
-| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -7.303 to 7.161 | -7.524 (ff ipd=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
-| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3062 | 2582 (ss_hot) | kHz | extracted | `ac_zb` | met |
-| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3609 | 0.4422 (ss_hot ipd=2u) | dB | extracted | `ac_zb` | met |
-| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.01 to 108.0 | 64.41 (ff iin=2u) | deg | extracted | `loop_zb` | met |
-| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4902 | 0.5833 (ss_hot) | us | extracted | `step_zb` | met |
-| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7057 | 0.7642 (ss_hot) | us | extracted | `startup_zb` | met |
-| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5029 | 0.5392 (ff) | nA rms | extracted | `noise_zb` | met |
-| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.57 | -48.77 (ss) | dB | extracted | `thd_zb` | met |
-| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted | `startup_zb` | met |
-| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001191 | 0.00000001191 (tt) | % | extracted | `open_zb` | met |
+| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.134 to 5.721 | 6.082 (ff ipd=20n, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
+| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 2123 | 1751 (ff) | kHz | extracted | `ac_zb` | met |
+| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0.1738 to 0.3249 | 0.4319 (ff ipd=200n) | dB | extracted | `ac_zb` | met |
+| `peaking_zb_load`: peaking of Iout/Ipd over the load range: photodiode of 0.5 pF and 1 pF, each with 0 and 5 pF from the joint to vss (own row) | <= 1 | 0 to 0.3968 | 0.5083 (ff cpd=1p cwire=5p ipd=200n) | dB | extracted | `ac_zb_load` | met |
+| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 100.4 to 132.5 | 91.15 (ff iin=20n) | deg | extracted | `loop_zb` | met |
+| `phase_margin_zb_load`: phase margin of the follower loop over the load range: photodiode of 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to vss (own row) | >= 45 | 72.93 to 146.2 | 55.71 (ss cpd=0.5p cwire=0 iin=1u) | deg | extracted | `loop_zb` | met |
+| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 1.566 | 2.024 (ss_hot) | us | extracted | `step_zb` | met |
+| `settling_zb_load`: output settled to 1 % after a 0.1 to 1 uA input step, 1 pF photodiode with 5 pF from the joint to vss (own row) | <= 3 | 1.512 | 1.960 (ss_hot) | us | extracted | `step_zb_load` | met |
+| `overshoot_zb_load`: overshoot of the output after the same step and load, in percent of the step (own row) | <= 15 | 10.73 | 13.32 (ff) | % | extracted | `step_zb_load` | met |
+| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 2.872 | 3.289 (ss_hot) | us | extracted | `startup_zb` | met |
+| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4953 | 0.5254 (ff) | nA rms | extracted | `noise_zb` | met |
+| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.35 | -48.65 (ss) | dB | extracted | `thd_zb` | met |
+| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 11.07 | 11.07 (tt) | uA | extracted | `startup_zb` | met |
+| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.000000003278 | 0.000000008173 (ss_hot) | % | extracted | `open_zb` | met |
 
 <!-- end of results of the zero-bias connection -->
 
@@ -278,7 +282,9 @@ ideal 8 MHz follower in place of `pdbias` (a probe run made before `pdbias`
 was designed and not kept, which this project has not run again), and the
 peaking stays at 0.43 dB or less. The faster `pdbias` drawn before, with a
 0.49 pF CC, reached 2582 kHz but rang with an off-chip photodiode
-(`doc/design_notes.rst`). The offset is -5.3 mV to 6.1 mV as mean -3 and +3
+(`doc/design_notes.rst`). The slower follower also settles later:
+`settling_zb` is 2.02 us at ss_hot against 0.58 us before, and `startup_zb`
+3.29 us against 0.76 us, inside their 3 us and 10 us. The offset is -5.3 mV to 6.1 mV as mean -3 and +3
 sigma of 30 samples at its worst corner and current (ff, 20 nA). `pdbias`
 draws about 9 uA, more than the 6 uA of the plan, because its output stage
 needs a 5.5 uA source to keep its margin at 2 uA with 5 pF on `pdb`, and the
@@ -320,7 +326,7 @@ on each configuration, on the extracted layout.
 | `pdrccm` | 1528 um2 | stage 1 ratio I(xp)/I(inp) at 1 uA (`pdrccm_ratio`) | 9.8 to 10.3 | 9.946 | 9.957 | 9.934 |
 | `nmirror` | 4177 um2 | stage 2 ratio I(outn)/I(xp) at 10 uA (`nmirror_ratio`) | 9.8 to 10.2 | 10.001 | 10.000 | 10.001 |
 | `nibias` | 780 um2 | I(regp) over I(sensep) at 2 uA, Iminp included (`nibias_ratio`) | 0.97 to 1.03 | 1.0028 | 1.0017 | 1.0042 |
-| `pdbias` | 4724 um2 (67.8 um by 69.7 um) | V(pdb) - V(sense) while sourcing 2 uA with `fb` on `pdb` (`pdbias_offset`) | -10 mV to 10 mV | -0.033 mV | -0.033 mV | -0.043 mV |
+| `pdbias` | 5448 um2 (78.2 um by 69.7 um) | V(pdb) - V(sense) while sourcing 2 uA with `fb` on `pdb` (`pdbias_offset`) | -10 mV to 10 mV | 0.072 mV | 0.051 mV | 0.101 mV |
 
 | IP | Area | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -354,8 +360,10 @@ half used.
 supply straps. The input pair sits in common centroid (PS, PF, PF, PS) with
 end dummies in its own well on `tail`, the mirror load below it in the same
 order, and the bias and output devices in interdigitated rows with dummies.
-The nulling resistor is a column of six rppd units beside the cap_cmim, and
-their length is one variable of the script. Magic writes rppd without the
+The nulling resistor is a column of six rppd units at the right, and their
+length is one variable of the script. The 60 um cap_cmim of CC lies over the
+devices, between Metal5 and TopMetal1 above the wiring, since beside the
+block it would more than double the area. Magic writes rppd without the
 EXTBlock layer, so the script adds it to the GDS of the resistor block before
 that block is read back.
 
@@ -439,16 +447,18 @@ at those crossings, configuration `corners/crossings2.toml`, recorded in
 `records/crossings2.txt` with every leaf of `danmir2` extracted and its
 track loads in. Every row was met there. The worst figures are 95.0 to 103.7
 for `gain_p` and -5.8 uA to 9.0 uA for `common_mode` as mean -3 and +3 sigma,
-and 72.3 degrees of phase margin (2 uA), all at ss_3v6_cold, and 978 kHz of
-bandwidth at ff_3v0_hot.
+72.3 degrees of phase margin (2 uA) and 0.51 % of crosstalk through the
+shared 10 Ohm, all at ss_3v6_cold, and 978 kHz of bandwidth at ff_3v0_hot.
 
-The short benches of the zero-bias connection (`gain_zb`, `ac_zb`, `loop_zb`,
-`step_zb`, `startup_zb`, `open_zb`) ran there as well, configuration
-`corners/crossings_zb.toml`, recorded in `records/crossings_zb.txt` with
-`danmir` and `pdbias` extracted. Every row was met. The worst figures are
-63.7 degrees of phase margin (2 uA) and -7.5 mV to 7.4 mV of offset as mean
--3 and +3 sigma (2 uA), both at ff_3v0_hot, and 2796 kHz of bandwidth at
-ff_3v0_hot.
+The short benches of the zero-bias connection (`gain_zb`, `ac_zb`,
+`ac_zb_load`, `loop_zb`, `step_zb`, `step_zb_load`, `startup_zb`, `open_zb`)
+ran there as well, configuration `corners/crossings_zb.toml`, recorded in
+`records/crossings_zb.txt` by `make crossings_zb` with `danmir` and `pdbias`
+extracted. Every row was met. The worst figures are 53.3 degrees of phase
+margin over the load range (ss_3v6_cold, 0.5 pF without wiring, 1 uA),
+-5.3 mV to 6.1 mV of offset as mean -3 and +3 sigma (20 nA), 1745 kHz of
+bandwidth, 0.51 dB of peaking over the load range and 13.4 % overshoot at
+1 pF with 5 pF of wiring, the last four at ff_3v0_hot.
 
 ## Model
 
@@ -489,7 +499,7 @@ of the project:
 | `tests/faults/danmir_vcp_via_on_x.patch` | in the assembled IP, the via of the `vcp` column dropped onto the `x` track it crosses | LVS in `signoff/danmir_top.toml` |
 | `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep`, in the layout and the schematic | the regulation row `regulation_p` of `signoff/danmir2.toml` |
 | `tests/faults/danmir2_regp_via_on_sensep.patch` | in the assembled `danmir2`, the via of the `regp` stub dropped onto the `sensep` column it crosses | LVS in `signoff/danmir2_top.toml` |
-| `tests/faults/pdbias_rz_length.patch` | the units of the nulling resistor of `pdbias` 6 um long instead of 60 um, in the layout and the schematic | the phase margin row `phase_margin_zb` of `signoff/danmir_zb.toml` (31 degrees at ff, 2 uA) |
+| `tests/faults/pdbias_rz_length.patch` | the units of the nulling resistor of `pdbias` 6 um long instead of 60 um, in the layout and the schematic | the phase margin row over the load range `phase_margin_zb_load` of `signoff/danmir_zb.toml` (40.0 degrees at ff, 2 pF photodiode with 5 pF of wiring, 200 nA) |
 
 ## Use
 
@@ -513,7 +523,7 @@ The project needs these tools on the machine:
 | `make wires` | extracts each IP and its leaves and writes the track loads of `netlist/wires.spice` and `netlist/wires2.spice` |
 | `make test` | the tests of the measurement scripts and the views (the symbols' testbenches simulated at tt), then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN of `drccm` in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN (`CELL=pdrccm` for the second channel) |
-| `make crossings` | the short benches of `danmir`, `danmir2` and the zero-bias connection at the crossing corners, recorded in `records/crossings.txt`, `records/crossings2.txt` and `records/crossings_zb.txt` |
+| `make crossings` | the short benches of `danmir`, `danmir2` and the zero-bias connection at the crossing corners, recorded in `records/crossings.txt`, `records/crossings2.txt` and `records/crossings_zb.txt` (`make crossings1`, `crossings2` or `crossings_zb` runs one of them) |
 | `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
 | `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
 | `make datasheet` | `doc/datasheet.md`, its plots and the results tables above, from the last `signoff run` of `signoff/danmir.toml`, `signoff/danmir2.toml` and `signoff/danmir_zb.toml` |

@@ -165,7 +165,7 @@ Every cell is drawn, and every bench simulates the extracted netlists of `drccm`
 | `function_p`: second channel from power-up, outn over pin current at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 92 to 108 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_p` | met |
 | `difference`: outputs joined: their current over I(in) - I(inp) for 1.5 and 0.5 uA, and the reverse (own row) | 92 to 108 | 98.48 to 101.0 | 98.16 (ss) | A/A | extracted | `difference` | met |
 | `common_mode`: outputs joined, 1 uA at both inputs: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.549 to 7.838 | 9.202 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode` | met |
-| `crosstalk`: change of either output at 1 uA when the other input goes from 0 to 2 uA (own row) | <= 1 | 0 | 0 (tt) | % | extracted | `crosstalk` | met |
+| `crosstalk`: largest deviation of either output at 1 uA, settled or peak, when the other input steps from 0 to 2 uA, both channels fed through 10 Ohm (own row) | <= 1 | 0.001168 to 0.4597 | 0.5394 (ff_cold) | % | extracted | `crosstalk` | met |
 | `quiescent_2`: supply current of danmir2 with both inputs at zero, reference current included (own row) | <= 12, tt only | 4.101 | 4.101 (tt) | uA | extracted | `startup_p` | met |
 | `stage2_sigma_p`: sigma over mean of the nmirror ratio at 10 uA, 30 mismatch samples (own row) | <= 0.012, ss only |  | 0.009475 (ss, sigma/mean of 30 samples) |  | extracted | `nmirror_ratio` | met |
 
@@ -220,16 +220,20 @@ Every cell is drawn, and every bench simulates the extracted netlists of `drccm`
 |---|---|---|---|---|---|---|---|
 | `gain_zb`: photodiode-referred gain from power-up at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 100.2 to 101.2 | 102.6 (ss) | A/A | extracted | `transfer_zb` | met |
 | `gain_zb_mc`: photodiode-referred gain at 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.56 to 105.2 | 106.3 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb` | met |
-| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -7.303 to 7.161 | -7.524 (ff ipd=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
-| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 3062 | 2582 (ss_hot) | kHz | extracted | `ac_zb` | met |
-| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0 to 0.3609 | 0.4422 (ss_hot ipd=2u) | dB | extracted | `ac_zb` | met |
-| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 77.01 to 108.0 | 64.41 (ff iin=2u) | deg | extracted | `loop_zb` | met |
-| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 0.4902 | 0.5833 (ss_hot) | us | extracted | `step_zb` | met |
-| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 0.7057 | 0.7642 (ss_hot) | us | extracted | `startup_zb` | met |
-| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.5029 | 0.5392 (ff) | nA rms | extracted | `noise_zb` | met |
-| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.57 | -48.77 (ss) | dB | extracted | `thd_zb` | met |
-| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 9.524 | 9.524 (tt) | uA | extracted | `startup_zb` | met |
-| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.00000001191 | 0.00000001191 (tt) | % | extracted | `open_zb` | met |
+| `offset_zb`: V(pdb) - V(in) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.134 to 5.721 | 6.082 (ff ipd=20n, 3sigma of 30 samples) | mV | extracted | `gain_zb` | met |
+| `bandwidth_zb`: -3 dB bandwidth at 1 uA with the 1 pF photodiode (own row) | >= 700 | 2123 | 1751 (ff) | kHz | extracted | `ac_zb` | met |
+| `peaking_zb`: peaking of Iout/Ipd over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0.1738 to 0.3249 | 0.4319 (ff ipd=200n) | dB | extracted | `ac_zb` | met |
+| `peaking_zb_load`: peaking of Iout/Ipd over the load range: photodiode of 0.5 pF and 1 pF, each with 0 and 5 pF from the joint to vss (own row) | <= 1 | 0 to 0.3968 | 0.5083 (ff cpd=1p cwire=5p ipd=200n) | dB | extracted | `ac_zb_load` | met |
+| `phase_margin_zb`: phase margin of the follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 100.4 to 132.5 | 91.15 (ff iin=20n) | deg | extracted | `loop_zb` | met |
+| `phase_margin_zb_load`: phase margin of the follower loop over the load range: photodiode of 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to vss (own row) | >= 45 | 72.93 to 146.2 | 55.71 (ss cpd=0.5p cwire=0 iin=1u) | deg | extracted | `loop_zb` | met |
+| `settling_zb`: output settled to 1 % after a 0.1 to 1 uA input step (own row) | <= 3 | 1.566 | 2.024 (ss_hot) | us | extracted | `step_zb` | met |
+| `settling_zb_load`: output settled to 1 % after a 0.1 to 1 uA input step, 1 pF photodiode with 5 pF from the joint to vss (own row) | <= 3 | 1.512 | 1.960 (ss_hot) | us | extracted | `step_zb_load` | met |
+| `overshoot_zb_load`: overshoot of the output after the same step and load, in percent of the step (own row) | <= 15 | 10.73 | 13.32 (ff) | % | extracted | `step_zb_load` | met |
+| `startup_zb`: output within 1 % of its final value after a step from zero input to 1 uA (own row) | <= 10 | 2.872 | 3.289 (ss_hot) | us | extracted | `startup_zb` | met |
+| `noise_zb`: input-referred noise over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4953 | 0.5254 (ff) | nA rms | extracted | `noise_zb` | met |
+| `thd_zb`: THD for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -52.35 | -48.65 (ss) | dB | extracted | `thd_zb` | met |
+| `quiescent_zb`: supply current of danmir and pdbias at zero input, both reference currents included (own row) | <= 12, tt only | 11.07 | 11.07 (tt) | uA | extracted | `startup_zb` | met |
+| `open_zb`: gain at 1 uA with pdbias on in and the photodiode to vss, against danmir alone (own row) | -1 to 1 | 0.000000003278 | 0.000000008173 (ss_hot) | % | extracted | `open_zb` | met |
 
 The photodiode-referred gain at 20 nA in both connections, from the last level of `transfer` in the run of `danmir` in `build/signoff/danmir` and of `transfer_zb` in `build/signoff/danmir_zb`:
 
@@ -244,6 +248,18 @@ The photodiode-referred gain at 20 nA in both connections, from the last level o
 The next plot shows the photodiode-referred gain against the photodiode current in both connections, from the DC sweep of the `model` bench of `danmir` (dashed) and of `transfer_zb` (solid).
 
 ![gain in both connections](gain_zb.png)
+
+### Load range of pdbias
+
+The follower is stable with the photodiode from 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to `vss` (the pad, protection and trace of an off-chip photodiode), at 20 nA, 200 nA, 1 uA and 2 uA (`phase_margin_zb_load`). The peaking and the step response hold their limits with a photodiode of 0.5 pF and 1 pF (`peaking_zb_load`, `settling_zb_load`, `overshoot_zb_load`). A 2 pF photodiode is less damped whatever the follower does, so its figures have no limit. The benches print them, and the table gives them from the same run (extracted): the worst `peaking_2p_db` of `ac_zb_load` with the wiring and current where it falls, and `overshoot_2p_pct` and `settle_2p_us` of `step_zb_load` (0.1 to 1 uA, 5 pF of wiring).
+
+| Corner | Peaking at 2 pF (dB) | Overshoot at 2 pF (%) | Settling at 2 pF (us) |
+|---|---|---|---|
+| tt | 0.9670 (cwire 5p ipd 20n) | 14.92 | 1.962 |
+| ss | 0.8588 (cwire 5p ipd 20n) | 11.66 | 1.841 |
+| ss_hot | 1.063 (cwire 5p ipd 20n) | 14.99 | 2.532 |
+| ff | 1.147 (cwire 5p ipd 200n) | 19.65 | 2.022 |
+| ff_cold | 0.7886 (cwire 5p ipd 20n) | 15.02 | 1.529 |
 
 ### Layout of pdbias
 
