@@ -9,22 +9,26 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := drccm pmirror ibias bias
 CELLS2 := pdrccm nmirror nibias
-CELLS3 := pdbias
-IPS := danmir danmir2 pdbias
+CELLS3 := pdbias npdbias
+IPS := danmir danmir2 pdbias npdbias
 LAYOUTS := $(CELLS) $(CELLS2) $(IPS)
 BENCHES := gain transfer ac thd noise loop step startup
 BENCHES2 := gain_p transfer_p ac_p thd_p noise_p loop_p step_p startup_p difference common_mode \
   crosstalk nmirror_ratio
 BENCHES3 := transfer_zb gain_zb ac_zb ac_zb_load loop_zb step_zb step_zb_load startup_zb noise_zb \
   thd_zb open_zb
+BENCHES4 := transfer_zb_p gain_zb_p ac_zb_p ac_zb_p_load loop_zb_p step_zb_p step_zb_p_load startup_zb_p \
+  noise_zb_p thd_zb_p open_zb_p difference_zb common_mode_zb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_3v6_cold ff_3v0_hot ff_wcs ss_bcs
 SHORT_BENCHES := gain ac loop step startup
 SHORT_BENCHES2 := gain_p ac_p loop_p step_p startup_p difference common_mode crosstalk
 SHORT_BENCHES3 := gain_zb ac_zb ac_zb_load loop_zb step_zb step_zb_load startup_zb open_zb
+SHORT_BENCHES4 := gain_zb_p ac_zb_p ac_zb_p_load loop_zb_p step_zb_p step_zb_p_load startup_zb_p open_zb_p \
+  difference_zb common_mode_zb
 LONG_THD_CORNERS := tt ss
 
-.PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings crossings1 crossings2 crossings_zb model long-thd datasheet clean
+.PHONY: all packages netlists layout pictures wires characterise test cf-sweep crossings crossings1 crossings2 crossings_zb crossings_zb2 model long-thd datasheet clean
 
 all: characterise
 
@@ -92,6 +96,9 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 build/layout/danmir.gds: $(CELLS:%=layout/%.tcl)
 build/layout/danmir2.gds: layout/danmir.tcl $(CELLS:%=layout/%.tcl) $(CELLS2:%=layout/%.tcl)
 
+# the zero-bias returns share their drawing procedures
+build/layout/pdbias.gds build/layout/npdbias.gds: layout/zb_return.tcl
+
 # pictures of the drawn cells for the documents
 pictures: $(LAYOUTS:%=build/layout/%.gds) | packages
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
@@ -108,8 +115,8 @@ wires: netlists layout
 	$(PYTHON) scripts/wires.py --ip danmir2 --extracted build/extracted --out netlist/wires2.spice \
 	  --run "make wires (signoff extract of danmir2 in signoff/danmir2_top.toml and of its leaves in signoff/danmir2.toml)"
 
-# every bench of danmir, danmir2 and the zero-bias connection once at one
-# corner, through the sign-off tool's own runner
+# every bench of danmir, danmir2, the zero-bias connection and the pair at zero
+# bias once at one corner, through the sign-off tool's own runner
 characterise: netlists layout
 	@mkdir -p build/char
 	@{ for bench in $(BENCHES); do \
@@ -120,12 +127,15 @@ characterise: netlists layout
 	done; \
 	for bench in $(BENCHES3); do \
 	  signoff sim signoff/danmir_zb.toml $$bench --corner $(CORNER) || exit 1; \
+	done; \
+	for bench in $(BENCHES4); do \
+	  signoff sim signoff/danmir2_zb.toml $$bench --corner $(CORNER) || exit 1; \
 	done; } 2>&1 | tee build/char/$(CORNER).txt
 
 # short benches at the crossings of the specification's ranges, recorded with
 # every run's exit code, failures included
-# (make crossings1, crossings2 or crossings_zb runs one configuration)
-crossings: crossings1 crossings2 crossings_zb
+# (make crossings1, crossings2, crossings_zb or crossings_zb2 runs one configuration)
+crossings: crossings1 crossings2 crossings_zb crossings_zb2
 
 crossings1: netlists layout
 	@$(call crossing_runs,corners/crossings.toml,$(SHORT_BENCHES),crossings1) | tee records/crossings.txt
@@ -138,6 +148,10 @@ crossings2: netlists layout
 crossings_zb: netlists layout
 	@$(call crossing_runs,corners/crossings_zb.toml,$(SHORT_BENCHES3),crossings_zb) | tee records/crossings_zb.txt
 	@! grep -q '^exit [1-9]' records/crossings_zb.txt
+
+crossings_zb2: netlists layout
+	@$(call crossing_runs,corners/crossings_zb2.toml,$(SHORT_BENCHES4),crossings_zb2) | tee records/crossings_zb2.txt
+	@! grep -q '^exit [1-9]' records/crossings_zb2.txt
 
 define crossing_runs
 { echo "$$ make $(3)"; \
@@ -162,12 +176,13 @@ long-thd: netlists layout
 	done; exit $$status
 
 # the datasheet and the README's results tables, from the last full sign-off
-# runs of signoff/danmir.toml, signoff/danmir2.toml and signoff/danmir_zb.toml
+# runs of signoff/danmir.toml, signoff/danmir2.toml, signoff/danmir_zb.toml and signoff/danmir2_zb.toml
 # and the records
 datasheet: | packages
 	$(PYTHON) scripts/datasheet.py --run build/signoff/danmir --records records --doc doc --readme README.md \
 	  --run2 build/signoff/danmir2 --config2 signoff/danmir2.toml \
-	  --run3 build/signoff/danmir_zb --config3 signoff/danmir_zb.toml
+	  --run3 build/signoff/danmir_zb --config3 signoff/danmir_zb.toml \
+	  --run4 build/signoff/danmir2_zb --config4 signoff/danmir2_zb.toml
 
 cf-sweep: netlists | packages
 	$(PYTHON) scripts/cf_sweep.py --cell $(CELL) --corner $(CORNER)

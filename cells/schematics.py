@@ -172,6 +172,46 @@ DEVICES = {
         Group("CC", CAP, "60u", "60u", [("CC", "nz", "pdb")],
               "Miller capacitor, 5.4 pF: a follower of about\n1.7 MHz, slower than the input pole of\ndanmir, so in stays damped with 5 pF on pdb"),
     ],
+    "npdbias": [
+        Group("NR", NMOS, "2u", "4u", array("NR", 2, "nr", "nr", "vss", "vss"),
+              "diode on the 1 uA reference,\n0.5 uA a unit"),
+        Group("NRC", NMOS, "4u", "2u", [("NRC", "iref", "iref", "nr", "vss")],
+              "stacked diode, cascode gate\none VGS over nr"),
+        Group("NT", NMOS, "2u", "4u", array("NT", 2, "tail", "nr", "vss", "vss"),
+              "1 uA tail, 0.5 uA a side: gm of the pair\nand CC set the crossing of the loop"),
+        Group("NS, NF", NMOS, "24u", "3u", [
+            ("NS_0", "o1", "sense", "tail", "vss"),
+            ("NF_0", "d3", "fb", "tail", "vss"),
+            ("NF_1", "d3", "fb", "tail", "vss"),
+            ("NS_1", "o1", "sense", "tail", "vss"),
+        ], "input pair, 144 um2 a side in two units for a\ncommon centroid, 0.8 mV sigma, bulk on vss"),
+        Group("PS, PF", PMOS, "6u", "3u", [
+            ("PS_0", "o1", "d3", "vdd", "vdd"),
+            ("PF_0", "d3", "d3", "vdd", "vdd"),
+            ("PF_1", "d3", "d3", "vdd", "vdd"),
+            ("PS_1", "o1", "d3", "vdd", "vdd"),
+        ], "mirror load, 36 um2 a side, about 0.5 mV\nat the input; its pole damps the loop near 20 MHz"),
+        Group("ND", NMOS, "24u", "3u", array("ND", 2, "vss", "vss", "vss", "vss"),
+              "end dummies of the pair, on vss\nto keep their gates off the tail"),
+        Group("PD", PMOS, "6u", "3u", array("PD", 2, "vdd", "vdd", "vdd", "vdd"),
+              "end dummies of the mirror"),
+        Group("NO", NMOS, "2u", "4u", array("NO", 15, "ns", "nr", "vss", "vss"),
+              "7.5 uA sink, so PO keeps 5.5 uA at Ipd = 2 uA\nand its pole stays clear with 5 pF on pdb"),
+        Group("NC", NMOS, "8u", "2u", array("NC", 2, "pdb", "iref", "ns", "vss"),
+              "cascode of NO, which then sits at\nthe VDS of NR and sees no 3.3 V"),
+        Group("PO", PMOS, "10u", "1u", array("PO", 2, "pdb", "o1", "vdd", "vdd"),
+              "second stage, weak inversion for its gm,\nshort for a low gate load on o1"),
+        Group("RZ", RES, "1u", "60u", [
+            ("RZ_0", "o1", "rz1", "vss"),
+            ("RZ_1", "rz1", "rz2", "vss"),
+            ("RZ_2", "rz2", "rz3", "vss"),
+            ("RZ_3", "rz3", "rz4", "vss"),
+            ("RZ_4", "rz4", "rz5", "vss"),
+            ("RZ_5", "rz5", "nz", "vss"),
+        ], "nulling resistor, about 93 kOhm: the zero\nlets pdb follow inp in part at once"),
+        Group("CC", CAP, "60u", "60u", [("CC", "nz", "pdb")],
+              "Miller capacitor, 5.4 pF: a follower slower than\nthe input pole of danmir2, so the step at inp\novershoots little with 5 pF on pdb"),
+    ],
 }
 
 # ports in the order of the .subckt line
@@ -189,6 +229,8 @@ PORTS = {
                ("vdd", "iopin"), ("vss", "iopin")],
     "pdbias": [("sense", "ipin"), ("fb", "ipin"), ("pdb", "opin"), ("iref", "ipin"),
                ("vdd", "iopin"), ("vss", "iopin")],
+    "npdbias": [("sense", "ipin"), ("fb", "ipin"), ("pdb", "opin"), ("iref", "ipin"),
+                ("vdd", "iopin"), ("vss", "iopin")],
 }
 
 # drawing: bands top to bottom, blocks left to right, each block a stack of unit rows
@@ -225,6 +267,13 @@ LAYOUT = {
          [names("PT", 4), ["PS_0", "PF_0", "PF_1", "PS_1"], ["NS_0", "NF_0", "NF_1", "NS_1"]],
          [names("PD", 2)], [names("ND", 2)]],
         [[names("PO", 11), names("PC", 2), names("NO", 2)],
+         [[name] for name in names("RZ", 6)] + [["CC"]]],
+    ],
+    "npdbias": [
+        [[["NRC"]], [names("NR", 2)],
+         [["PS_0", "PF_0", "PF_1", "PS_1"], ["NS_0", "NF_0", "NF_1", "NS_1"], names("NT", 2)],
+         [names("ND", 2)], [names("PD", 2)]],
+        [[names("PO", 2), names("NC", 2)], [names("NO", 15)],
          [[name] for name in names("RZ", 6)] + [["CC"]]],
     ],
 }

@@ -27,15 +27,20 @@ BEGIN2 = "<!-- results of danmir2: written by make datasheet -->"
 END2 = "<!-- end of results of danmir2 -->"
 BEGIN3 = "<!-- results of the zero-bias connection: written by make datasheet -->"
 END3 = "<!-- end of results of the zero-bias connection -->"
+BEGIN4 = "<!-- results of the pair at zero bias: written by make datasheet -->"
+END4 = "<!-- end of results of the pair at zero bias -->"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 LONG_THD_HEADER = ["level_a", "peak_a", "freq_hz", "periods", "thd_db", "status"]
 
 # signoff's words for a measured row, in its items and in its stretch notes
 JUDGED = re.compile(r"(?P<value>-?\d[\d.]*(?:e[-+]?\d+)?) (?:(?P<unit>[^()]*) )?\([^()]*\) at (?P<where>[^;]+)(; .*)?")
+SPREAD = re.compile(r"values from (?P<low>-?\d[\d.]*(?:e[-+]?\d+)?) to (?P<high>-?\d[\d.]*(?:e[-+]?\d+)?)")
 STRETCH = re.compile(r"stretch row (?P<name>\S+), (?P<status>met|missed|measured)(?: on the schematic)?: (?P<text>.*)")
 
 CURVES2 = {"step": ("step_p", "step.txt", ["time", "iout"])}
 CURVES3 = {"dc": ("transfer_zb", "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"])}
+CURVES4 = {"dc": ("transfer_zb_p", "dc.txt", ["i-sweep", "i(voutn)", "i(vpinp)"]),
+           "dc_vdd": ("open_zb_p", "dc.txt", ["i-sweep", "i(voutn)", "i(vpinp)"])}
 CURVES = {
     "dc": ("model", "dc.txt", ["i-sweep", "i(vout)", "i(vpin)"]),
     "ac": ("ac", "ac.txt", ["frequency", "gain"]),
@@ -139,6 +144,40 @@ inverting input, is joined to `pdb` at the photodiode, so the loop closes there.
 | `vdd`, `vss` | supply | as for `danmir` |"""
 
 
+DESCRIPTION4 = """\
+## The pair at zero bias
+
+`npdbias` does for the photodiode at `inp` of `danmir2` what `pdbias` does for the one at `in`. It is the mirror
+image of `pdbias`, with the same pins: an NMOS input pair with a PMOS mirror load, then a PMOS stage over a
+cascoded NMOS sink, Miller-compensated, biased from its own 1 uA reference. The second photodiode sits between
+`inp` and the joint of `pdb` and `fb` of `npdbias`, so its current leaves `inp` into the joint and `npdbias`
+sinks it there. With `pdbias` on the first photodiode, both photodiodes sit at zero bias, and the joined outputs
+carry 100 (I(in) - I(inp)) down to 20 nA.
+
+```
+              +-------------+
+   inp <------+  danmir2    |   inp sources the second photocurrent Ip
+    |         +-------------+
+    |   photodiode: Ip, 1 pF, 100 MOhm
+    +--------|>|--------+---- pdb ----+
+    |                   |             |
+    |                   +---- fb -----+   (joined at the photodiode)
+    |            +------+-------------+-----+
+    +-- sense -->|  npdbias   two-stage     |<--- iref (sinks 1 uA)
+                 |  NMOS input pair,        |
+                 |  sinks Ip at pdb         |
+                 +--------------------------+
+```
+
+| Pin | Direction | Use |
+|---|---|---|
+| `sense` | input | joined to `inp` of `danmir2` |
+| `fb` | input | inverting input, joined to `pdb` at the photodiode |
+| `pdb` | output | drives the return terminal of the photodiode and sinks its current |
+| `iref` | input | sinks its own 1 uA reference current |
+| `vdd`, `vss` | supply | as for `danmir` |"""
+
+
 class DatasheetError(Exception):
     pass
 
@@ -208,7 +247,8 @@ def read_report(path, config):
         match = JUDGED.fullmatch(text)
         if not match or (match["unit"] or "") != row.get("unit", ""):
             raise DatasheetError(f"{path}: no figure of row {name} in {text!r}")
-        judged[name] = {"status": status, "worst": f"{number(float(match['value']))} ({match['where']})"}
+        judged[name] = {"status": status, "worst": f"{number(float(match['value']))} ({match['where']})",
+                        "text": text}
     return verdict, judged
 
 
@@ -254,18 +294,18 @@ def read_log_figures(path, names):
     return figures
 
 
-def read_load_range(run, corners):
-    """A corner each: the worst peaking with a 2 pF photodiode over the runs of ac_zb_load that print it,
-    where it falls, and the overshoot and settling of step_zb_load with 2 pF."""
+def read_load_range(run, corners, ac="ac_zb_load", step_bench="step_zb_load", cpd="cpd"):
+    """A corner each: the worst peaking with a 2 pF photodiode over the runs of the load bench ac that print it,
+    where it falls, and the overshoot and settling of the bench step_bench with 2 pF."""
     figures = {}
     for corner in corners:
-        points = sorted((run / "spec/ac_zb_load").glob(f"{corner}_cpd_1p_*"))
+        points = sorted((run / "spec" / ac).glob(f"{corner}_{cpd}_1p_*"))
         if not points:
-            raise DatasheetError(f"{run / 'spec/ac_zb_load'}: no run of {corner} with the 1 pF photodiode")
+            raise DatasheetError(f"{run / 'spec' / ac}: no run of {corner} with the 1 pF photodiode")
         peaking = [(read_log_figures(point / "run.log", ["peaking_2p_db"])["peaking_2p_db"],
-                    point.name.removeprefix(f"{corner}_cpd_1p_")) for point in points]
+                    point.name.removeprefix(f"{corner}_{cpd}_1p_")) for point in points]
         worst, where = max(peaking, key=lambda pair: pair[0])
-        step = read_log_figures(run / "spec/step_zb_load" / corner / "post.log",
+        step = read_log_figures(run / "spec" / step_bench / corner / "post.log",
                                 ["overshoot_2p_pct", "settle_2p_us"])
         figures[corner] = (worst, where, step["overshoot_2p_pct"], step["settle_2p_us"])
     return figures
@@ -424,6 +464,19 @@ def plot_connections(vss, zero_bias, corners, title):
     axes.plot([], [], color="black", linestyle="--", label="to vss")
     plain_log_ticks(axes.xaxis)
     return png(figure, axes, "photodiode current Ipd (uA)", "photodiode-referred gain ai (A/A)", 2)
+
+
+def plot_connections_p(curves, corners, title):
+    figure, axes, colors = new_plot(title, corners)
+    for corner, color in colors.items():
+        for name, style in (("dc", "-"), ("dc_vdd", "--")):
+            ipd, iout, _ = curves[name, corner].T
+            axes.semilogx(ipd * 1e6, iout / ipd, color=color, linestyle=style,
+                          label=corner if style == "-" else None)
+    axes.plot([], [], color="black", label="zero bias")
+    axes.plot([], [], color="black", linestyle="--", label="to vdd")
+    plain_log_ticks(axes.xaxis)
+    return png(figure, axes, "photodiode current Ip at inp (uA)", "photodiode-referred gain ai_p (A/A)", 2)
 
 
 def plot_spectrum(curves, corners, title, name, ylabel, scale=1, bandwidth=None):
@@ -626,6 +679,56 @@ def zero_bias(config, verdict, judged, typical, low, load, run, run_vss, picture
     return "\n\n".join(parts)
 
 
+def pair_zero_bias(config, verdict, judged, typical, low, load, run, run_vdd, pictures=()):
+    """The section of the pair at zero bias. low holds, a corner each, the gain of the second channel at 20 nA
+    with its photodiode to vdd and at zero bias, and load the figures with a 2 pF photodiode at inp."""
+    command = f"signoff run {config['path']}"
+    view = view_of(config).replace("`", "")
+    rows = [[corner, number(vdd), number(zero)] for corner, (vdd, zero) in low.items()]
+    load_rows = [[corner, f"{number(peaking)} ({where.replace('_', ' ')})", number(overshoot), number(settle)]
+                 for corner, (peaking, where, overshoot, settle) in load.items()]
+    spread = judged.get("common_mode_zb_low_spread")
+    if spread:
+        values = SPREAD.search(spread["text"])
+        if not values:
+            raise DatasheetError(f"{run}: no range of values in row common_mode_zb_low_spread: {spread['text']!r}")
+    parts = [
+        DESCRIPTION4,
+        "### Results of the pair at zero bias",
+        f"Every figure below comes from one run of `{command}`, whose files are in `{run}`, at the five corners "
+        f"of `danmir`. The run ended in `SIGNOFF {verdict}`." + " Only `SIGNOFF PASS` is signed off." * (verdict != "PASS"),
+        views_text(config) + " Every row is the project's own.",
+        results_table(config, judged, typical),
+    ]
+    if spread:
+        parts.append(
+            "With equal light of 20 nA on both photodiodes the joined current is held only as its nominal figure "
+            "(`common_mode_zb_low`), because in weak inversion the mismatch of each channel is two to three times "
+            "that at 1 uA. Its spread over 30 mismatch samples is printed with no limit (`common_mode_zb_low_spread`): "
+            f"{number(float(values['low']))} nA to {number(float(values['high']))} nA as mean -3 and +3 sigma over "
+            "the corners, against 2000 nA at one output.")
+    parts += [
+        "The photodiode-referred gain of the second channel at 20 nA in both connections, from the last level of "
+        f"`transfer_p` in the run of `danmir2` in `{run_vdd}` (photodiode to `vdd`) and of `transfer_zb_p` in `{run}`:",
+        table(["Corner", "ai_p at 20 nA, photodiode to vdd", "ai_p at 20 nA, zero bias"], rows),
+        "The next plot shows the photodiode-referred gain of the second channel against its photodiode current, "
+        "from the DC sweeps of `transfer_zb_p` (zero bias, solid) and of `open_zb_p` (photodiode to `vdd`, with "
+        "`pdb` driving only `fb`, dashed) in the same run.",
+        "![gain of the second channel in both connections](gain_zb_p.png)",
+        "### Load range of npdbias",
+        "The load range of `npdbias` is that of `pdbias`: the photodiode at `inp` from 0.5 pF to 2 pF, each with 0 "
+        "and 5 pF from the joint to `vss`, at 20 nA, 200 nA, 1 uA and 2 uA (`phase_margin_zb_p_load`), and the "
+        "peaking and step limits at 0.5 pF and 1 pF (`peaking_zb_p_load`, `settling_zb_p_load`, "
+        "`overshoot_zb_p_load`). The figures with a 2 pF photodiode have no limit. The table gives them from the "
+        f"same run ({view}): the worst `peaking_2p_db` of `ac_zb_p_load` with the wiring and current where it "
+        "falls, and `overshoot_2p_pct` and `settle_2p_us` of `step_zb_p_load` (0.1 to 1 uA, 5 pF of wiring).",
+        table(["Corner", "Peaking at 2 pF (dB)", "Overshoot at 2 pF (%)", "Settling at 2 pF (us)"], load_rows),
+    ]
+    if pictures:
+        parts += ["### Layout of npdbias", picture_table(pictures)]
+    return "\n\n".join(parts)
+
+
 def read_run(run, config, wanted=CURVES):
     """The verdict, the judged rows, the typical figures and the curves of one signoff run."""
     corners = [corner["name"] for corner in config["corners"]]
@@ -652,7 +755,8 @@ def replace_block(text, block, path, begin=BEGIN, end=END):
     return between.sub(lambda _: block, text)
 
 
-def generate(run, records, doc, readme, config, run2=None, config2=None, run3=None, config3=None):
+def generate(run, records, doc, readme, config, run2=None, config2=None, run3=None, config3=None,
+             run4=None, config4=None):
     run, doc, readme = Path(run), Path(doc), Path(readme)
     config = load_config(config)
     corners = [corner["name"] for corner in config["corners"]]
@@ -660,6 +764,10 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
         raise DatasheetError("the run and the configuration of danmir2 go together")
     if (run3 is None) != (config3 is None):
         raise DatasheetError("the run and the configuration of the zero-bias connection go together")
+    if (run4 is None) != (config4 is None):
+        raise DatasheetError("the run and the configuration of the pair at zero bias go together")
+    if config4 is not None and config2 is None:
+        raise DatasheetError("the pair at zero bias needs the run of danmir2 beside it")
 
     # every input is read before anything is written
     verdict, judged, typical, curves = read_run(run, config)
@@ -710,6 +818,27 @@ def generate(run, records, doc, readme, config, run2=None, config2=None, run3=No
         title3 = f"signoff run {config3['path']} and {config['path']}, {view_of(config3).replace('`', '')}"
         extra[doc / "gain_zb.png"] = plot_connections(curves, curves3, corners3, title3)
 
+    # the pair at zero bias, where its run is given
+    if config4 is not None:
+        run4, config4 = Path(run4), load_config(config4)
+        corners4 = [corner["name"] for corner in config4["corners"]]
+        verdict4, judged4, typical4, curves4 = read_run(run4, config4, CURVES4)
+        missing = [corner for corner in corners4 if corner not in corners2]
+        if missing:
+            raise DatasheetError(f"{config4['path']}: corners {', '.join(missing)} are not in {config2['path']}")
+        low4 = {corner: (read_log_series(run2 / "spec/transfer_p" / corner / "run.log", "ai_p")[-1],
+                         read_log_series(run4 / "spec/transfer_zb_p" / corner / "run.log", "ai_p")[-1])
+                for corner in corners4}
+        known = set(config["layouts"]) | set(config2["layouts"]) | set(config3["layouts"] if config3 else ())
+        pictures4 = [cell for cell in config4["layouts"] if cell not in known]
+        check_pictures(doc, pictures4)
+        load4 = read_load_range(run4, corners4, "ac_zb_p_load", "step_zb_p_load", "cpdp")
+        text += "\n" + pair_zero_bias(config4, verdict4, judged4, typical4, low4, load4, run4, run2, pictures4) + "\n"
+        readme_text = replace_block(readme_text, results_block(config4, verdict4, judged4, typical4, run4),
+                                    readme, BEGIN4, END4)
+        title4 = f"signoff run {config4['path']}, {view_of(config4).replace('`', '')}"
+        extra[doc / "gain_zb_p.png"] = plot_connections_p(curves4, corners4, title4)
+
     title = f"signoff run {config['path']}, {view_of(config).replace('`', '')}"
     files = {
         doc / "datasheet.md": text,
@@ -742,6 +871,8 @@ def main():
     parser.add_argument("--config2", help="signoff configuration of that run")
     parser.add_argument("--run3", help="folder of the last signoff run of the zero-bias connection")
     parser.add_argument("--config3", help="signoff configuration of that run")
+    parser.add_argument("--run4", help="folder of the last signoff run of the pair at zero bias")
+    parser.add_argument("--config4", help="signoff configuration of that run")
     try:
         written = generate(**vars(parser.parse_args()))
     except DatasheetError as error:

@@ -390,3 +390,89 @@ def test_broken_zero_bias_input_writes_nothing(project3, case):
     with pytest.raises(datasheet.DatasheetError):
         generate(project3)
     assert snapshot(project3) == before
+
+
+# the pair at zero bias
+
+CONFIG4 = "tests/cases/datasheet/danmir2_zb.toml"
+VIEW4 = "extracted, `npdbias` from schematic"
+README4 = README3 + f"\n{datasheet.BEGIN4}\nold table of the pair at zero bias\n{datasheet.END4}\n"
+
+
+@pytest.fixture
+def project4(project3, tmp_path):
+    run4 = tmp_path / "run4"
+    (run4 / "spec").mkdir(parents=True)
+    shutil.copy(CASE / "report4.json", run4 / "report.json")
+    shutil.copy(CASE / "values4.csv", run4 / "spec/values.csv")
+    ip = np.geomspace(20e-9, 2e-6, 20)
+    # levels 2 uA, 1 uA, 200 nA, 20 nA; the last one is the gain at 20 nA
+    for corner, low_vdd, low_zero in (("tt", 74.2, 99.5), ("ss", 65.0, 99.6)):
+        (project3["run2"] / "spec/transfer_p" / corner).mkdir(parents=True)
+        (project3["run2"] / "spec/transfer_p" / corner / "run.log").write_text(
+            "".join(f"ai_pin_p = 99.5\nai_p = {value}\n" for value in (99.3, 99.0, 96.0, low_vdd)))
+        for bench, gain in (("transfer_zb_p", 99.5), ("open_zb_p", 80.0)):
+            (run4 / "spec" / bench / corner).mkdir(parents=True)
+            write_wrdata(run4 / "spec" / bench / corner / "dc.txt", ["i-sweep", "i(voutn)", "i(vpinp)"],
+                         np.column_stack([ip, gain * ip, ip]))
+        (run4 / "spec/transfer_zb_p" / corner / "run.log").write_text(
+            "".join(f"ai_p = {value}\n" for value in (99.9, 99.8, 99.7, low_zero)))
+    # the worst 2 pF peaking comes last at tt and first at ss
+    for corner, peaking in (("tt", (0.5, 1.5)), ("ss", (1.0, 0.25))):
+        for wiring, value in zip(("cwirep_0_ip_2u", "cwirep_5p_ip_200n"), peaking):
+            point = run4 / "spec/ac_zb_p_load" / f"{corner}_cpdp_1p_{wiring}"
+            point.mkdir(parents=True)
+            (point / "run.log").write_text(f"peaking_db = 0.1\npeaking_2p_db = {value}\n")
+        (run4 / "spec/step_zb_p_load" / corner).mkdir(parents=True)
+        (run4 / "spec/step_zb_p_load" / corner / "post.log").write_text(
+            f"settle_us = 1.5\novershoot_pct = 10.0\nsettle_2p_us = {1 if corner == 'tt' else 2}.5\n"
+            f"overshoot_2p_pct = {21 if corner == 'tt' else 16}.0\n")
+    project3["readme"].write_text(README4)
+    return project3 | {"run4": run4, "config4": CONFIG4}
+
+
+def test_pair_at_zero_bias_lands_in_its_own_block(project4):
+    generate(project4)
+    rows = results_after(project4, datasheet.BEGIN4)
+    assert rows["gain_zb_p"] == ["97 to 103", "99.60 to 99.90", "99.40 (ss)", "A/A", VIEW4, "`transfer_zb_p`", "met"]
+    assert rows["common_mode_zb_low_spread"][2:4] == ["-275.0 (tt icm=20n, 3sigma of 30 samples)", "nA"]
+    assert "old table of the zero-bias connection" not in project4["readme"].read_text()
+
+    text = (project4["doc"] / "datasheet.md").read_text().split("## The pair at zero bias")[1]
+    assert "| tt | 74.20 | 99.50 |" in text and "| ss | 65.00 | 99.60 |" in text
+    assert "-346.7 nA to 371.2 nA as mean -3 and +3 sigma" in text
+    assert (project4["doc"] / "gain_zb_p.png").read_bytes().startswith(datasheet.PNG_SIGNATURE)
+
+
+def test_load_range_of_npdbias_takes_the_worst_2p_peaking_of_each_corner(project4):
+    generate(project4)
+    text = (project4["doc"] / "datasheet.md").read_text().split("### Load range of npdbias")[1]
+    assert "| tt | 1.500 (cwirep 5p ip 200n) | 21.00 | 1.500 |" in text
+    assert "| ss | 1.000 (cwirep 0 ip 2u) | 16.00 | 2.500 |" in text
+
+
+BROKEN4 = {
+    "no pair report": lambda paths: (paths["run4"] / "report.json").unlink(),
+    "no transfer log of danmir2": lambda paths: (paths["run2"] / "spec/transfer_p/ss/run.log").unlink(),
+    "no gain in the pair log": lambda paths: (paths["run4"] / "spec/transfer_zb_p/tt/run.log").write_text(
+        "ai_p = failed\n"),
+    "no curve to vdd": lambda paths: (paths["run4"] / "spec/open_zb_p/ss/dc.txt").unlink(),
+    "no pair markers": lambda paths: paths["readme"].write_text(README3),
+    "no 2 pF peaking run of npdbias": lambda paths: [shutil.rmtree(point) for point in
+                                                     (paths["run4"] / "spec/ac_zb_p_load").glob("tt_cpdp_1p_*")],
+    "no 2 pF step of npdbias": lambda paths: (paths["run4"] / "spec/step_zb_p_load/tt/post.log").unlink(),
+    "spread without its range": lambda paths: edit_json(
+        paths["run4"] / "report.json", lambda report: report["checks"]["spec"]["notes"].__setitem__(
+            0, "stretch row common_mode_zb_low_spread, measured: -275 nA (no limit) at tt icm=20n")),
+    "configuration without run": lambda paths: paths.update(run4=None),
+    "without the run of danmir2": lambda paths: paths.update(run2=None, config2=None),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN4)
+def test_broken_pair_input_writes_nothing(project4, case):
+    BROKEN4[case](project4)
+    before = snapshot(project4)
+    with pytest.raises(datasheet.DatasheetError):
+        generate(project4)
+    assert snapshot(project4) == before
