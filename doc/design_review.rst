@@ -7,7 +7,7 @@ kit's model files and ran no simulation. A second reading of the plan later
 added the case on the regulator ratio (row 9), a review of the plan for
 the whole IP drawn and the complementary channel added rows 10 to 13, and a
 review of the zero-bias return added rows 14 to 16, and a review of its
-load range row 17. The
+load range and of the pair at zero bias rows 17 and 18. The
 table keeps each finding, how serious it was, what we changed, and the test
 or run that now covers it. Where a run names the extracted IP, every leaf
 (``drccm``, ``pmirror``, ``ibias`` and ``bias``) is simulated from its
@@ -250,4 +250,23 @@ their extracted layouts.
        5 pF, 200 nA); ``settling_zb_load``: 1.96 us (ss_hot) and
        ``overshoot_zb_load``: 13.3 % (ff), at 1 pF with 5 pF; printed at
        2 pF: 1.15 dB peaking (ff) and 11.7 % to 19.7 % overshoot; all in
-       ``signoff run signoff/danmir_zb.toml``.
+       ``signoff run signoff/danmir_zb.toml``. For ``npdbias`` the same
+       rows of ``signoff run signoff/danmir2_zb.toml``: at least 62.5
+       degrees, at most 0.67 dB, 2.68 us and 12.7 % (ff).
+   * - 18
+     - The joined current of the pair at zero bias cannot hold +-10 % of one
+       output at 20 nA on matching alone. In weak inversion gm/I is about
+       38 /V at -40 C, so the sigma of each channel at 20 nA is two to
+       three times its figure at 1 uA, and the joined 3 sigma comes to
+       about 16 % of one output.
+     - serious
+     - ``common_mode_zb`` holds mean +-3 sigma of 30 samples at 1 uA only
+       (+-10 uA, as ``common_mode``). ``common_mode_zb_low`` holds the
+       nominal joined current at 20 nA within +-3 % of one output
+       (+-60 nA), and the 30-sample spread there is printed with no limit
+       and stated in the datasheet.
+     - ``common_mode_zb``: -6.5 uA to 9.1 uA (ff_cold);
+       ``common_mode_zb_low``: 2.2 nA to 30.9 nA (ss); the printed spread
+       ``common_mode_zb_low_spread``: -347 nA to 371 nA, about 18 % of one
+       output; all in ``signoff run signoff/danmir2_zb.toml``, every leaf
+       extracted.

@@ -307,6 +307,106 @@ The stretch row `gain_range` of `signoff/danmir.toml` stays pending, since
 its bench returns the photodiode to `vss`. The same limit, 97 to 103 from
 20 nA to 2 uA, is met in the zero-bias connection by `gain_zb`.
 
+## The pair at zero bias
+
+`npdbias` does for the photodiode at `inp` of `danmir2` what `pdbias` does
+for the one at `in`. Returned to `vdd`, that photodiode sits forward-biased
+by the VSG of the input device, and its photodiode-referred gain at 20 nA is
+only 65.0 (ss) to 81.7 (ff). `npdbias` is the mirror image of `pdbias`, with
+the same pins: an NMOS input pair (NS and NF, 24u/3u, two units a side in
+common centroid with end dummies) on a 1 uA tail drives a PMOS mirror load,
+and a PMOS common-source stage (PO) over a cascoded 7.5 uA NMOS sink (NO
+with NC) sinks the photodiode current at `pdb`. CC (5.4 pF) with RZ (about
+93 kOhm) makes it a slow follower, as in `pdbias`. The pair sits on the
+substrate, so at ff its source is about 2.7 V above its bulk and its
+threshold about 0.5 V higher, which leaves about 0.7 V across the pair.
+
+```
+              +-------------+
+   inp <------+  danmir2    |   inp sources the second photocurrent Ip
+    |         +-------------+
+    |   photodiode: Ip, 1 pF, 100 MOhm
+    +--------|>|--------+---- pdb ----+
+    |                   |             |
+    |                   +---- fb -----+   (joined at the photodiode)
+    |            +------+-------------+-----+
+    +-- sense -->|  npdbias   two-stage     |<--- iref3 (sinks 1 uA)
+                 |  NMOS input pair,        |
+                 |  sinks Ip at pdb         |
+                 +--------------------------+
+```
+
+| Pin | Use |
+|---|---|
+| `sense` | joined to `inp` of `danmir2` |
+| `fb` | inverting input, joined to `pdb` at the second photodiode |
+| `pdb` | drives the return terminal of the second photodiode and sinks its current, 0 to 2 uA |
+| `iref` | sinks its own 1 uA reference current |
+| `vdd`, `vss` | as for `danmir` |
+
+Every figure below comes from `signoff run signoff/danmir2_zb.toml`, with
+every leaf of `danmir2`, `pdbias` and `npdbias` from its extracted layout,
+the first photodiode on `pdbias` as in the zero-bias connection and the
+track loads of `netlist/wires2.spice`. All its rows are the project's own.
+
+<!-- results of the pair at zero bias: written by make datasheet -->
+<!-- Written by make datasheet from scripts/datasheet.py. Edit the script, not this table. -->
+
+The run of `signoff run signoff/danmir2_zb.toml` in `build/signoff/danmir2_zb` ended in `SIGNOFF PASS`.
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `gain_zb_p`: second channel from power-up, outn over the photodiode current at inp, at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_zb_p` | met |
+| `gain_zb_p_mc`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.63 to 103.9 | 95.04 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb_p` | met |
+| `offset_zb_p`: V(pdb) of npdbias - V(inp) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -2.205 to 2.548 | 2.564 (ff_cold ip=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb_p` | met |
+| `bandwidth_zb_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1646 | 1333 (ss_hot) | kHz | extracted | `ac_zb_p` | met |
+| `peaking_zb_p`: peaking of Ioutn/Ipdp over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0.1589 to 0.4333 | 0.5644 (ff ip=200n) | dB | extracted | `ac_zb_p` | met |
+| `peaking_zb_p_load`: peaking of Ioutn/Ipdp over the load range: second photodiode of 0.5 pF and 1 pF, each with 0 and 5 pF from the joint to vss (own row) | <= 1 | 0 to 0.5034 | 0.6689 (ff cpdp=1p cwirep=5p ip=200n) | dB | extracted | `ac_zb_p_load` | met |
+| `phase_margin_zb_p`: phase margin of the npdbias follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 89.15 to 127.0 | 82.90 (ff iin=20n) | deg | extracted | `loop_zb_p` | met |
+| `phase_margin_zb_p_load`: phase margin of the npdbias follower loop over the load range: photodiode of 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to vss (own row) | >= 45 | 66.46 to 135.5 | 62.53 (ff cpdp=2p cwirep=5p iin=20n) | deg | extracted | `loop_zb_p` | met |
+| `settling_zb_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 2.096 | 2.730 (ss_hot) | us | extracted | `step_zb_p` | met |
+| `settling_zb_p_load`: outn settled to 1 % after a 0.1 to 1 uA step at inp, 1 pF photodiode with 5 pF from the joint to vss (own row) | <= 3 | 2.047 | 2.676 (ss_hot) | us | extracted | `step_zb_p_load` | met |
+| `overshoot_zb_p_load`: overshoot of outn after the same step and load, in percent of the step (own row) | <= 15 | 10.15 | 12.68 (ff) | % | extracted | `step_zb_p_load` | met |
+| `startup_zb_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 3.334 | 4.465 (ss_hot) | us | extracted | `startup_zb_p` | met |
+| `noise_zb_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4806 | 0.5091 (ff) | nA rms | extracted | `noise_zb_p` | met |
+| `thd_zb_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -54.84 | -53.14 (ss_hot) | dB | extracted | `thd_zb_p` | met |
+| `open_zb_p`: gain of the second channel at 1 uA with npdbias on inp and the photodiode to vdd, against danmir2 alone (own row) | -1 to 1 | 0.00000003750 | 0.00000006220 (ff_cold) | % | extracted | `open_zb_p` | met |
+| `difference_zb`: outputs joined: their current over Ipd - Ipdp for 1.5 uA against 0.5 uA and 30 nA against 10 nA, each both ways round (own row) | 92 to 108 | 98.68 to 101.0 | 102.4 (ss) | A/A | extracted | `difference_zb` | met |
+| `common_mode_zb`: outputs joined, 1 uA on both photodiodes: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.700 to 7.756 | 9.121 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode_zb` | met |
+| `common_mode_zb_low`: outputs joined, 20 nA on both photodiodes: their nominal current, within 3 % of one output (own row) | -60 to 60 | 14.13 | 30.92 (ss icm=20n) | nA | extracted | `common_mode_zb` | met |
+| `common_mode_zb_low_spread`: outputs joined, 20 nA on both photodiodes: their current, mean +-3 sigma of 30 mismatch samples (stretch) (own row) | reported | -275.3 to 277.0 | -275.3 (tt icm=20n, 3sigma of 30 samples) | nA | extracted | `common_mode_zb` | measured |
+| `quiescent_zb2`: supply current of danmir2, pdbias and npdbias at zero input on both, the three reference currents included (own row) | <= 24, tt only | 22.81 | 22.81 (tt) | uA | extracted | `startup_zb_p` | met |
+
+<!-- end of results of the pair at zero bias -->
+
+At 20 nA the photodiode-referred gain of the second channel is 99.5 at tt,
+99.6 at ss, 99.6 at ss_hot, 99.9 at ff and 99.6 at ff_cold, against 72.4,
+65.0, 76.9, 81.7 and 70.0 with the photodiode to `vdd` (the last level of
+`transfer_p` in `signoff run signoff/danmir2.toml`). The lowest bandwidth
+is 1333 kHz at ss_hot and 1 uA, against 956 kHz with the photodiode to
+`vdd` and 2.97 MHz with an ideal 8 MHz follower (a probe run made before
+`npdbias` was designed and not kept). The offset is -2.3 mV to 2.6 mV as
+mean -3 and +3 sigma of 30 samples at its worst corner and current (ff_cold,
+2 uA). The two IPs and `pdbias` draw 22.8 uA at tt, three references
+included. Over the load range of `pdbias` (0.5 pF to 2 pF, each with 0 and
+5 pF of wiring, 20 nA to 2 uA) the follower keeps at least 62.5 degrees
+(ff, 2 pF with 5 pF, 20 nA). With 0.5 pF and 1 pF the peaking stays at
+0.67 dB or less, and the step at 1 pF with 5 pF settles within 2.68 us with
+8.1 % (ss) to 12.7 % (ff) overshoot. A 2 pF photodiode peaks by up to 1.43 dB
+(ff, 5 pF of wiring, 200 nA), and with 5 pF of wiring overshoots by 12.7 %
+(ss) to 20.7 % (ff) and settles within 3.28 us (ss_hot), all printed with no
+limit.
+
+With the outputs joined, `difference_zb` reads 98.4 to 102.4 (ss, 30 nA
+against 10 nA) and `common_mode_zb` -6.5 uA to 9.1 uA as mean -3 and +3
+sigma at 1 uA (ff_cold), as `common_mode` of `danmir2` alone, since the
+returns add almost nothing to the mismatch of the mirrors. At 20 nA on both
+photodiodes the nominal joined current is 2.2 nA to 30.9 nA (ss) against
++-60 nA, but its spread over 30 samples is -347 nA to 371 nA as mean -3 and
++3 sigma (`common_mode_zb_low_spread`, printed with no limit), about 18 % of
+one output: in weak inversion each channel's mismatch is two to three times
+that at 1 uA, so a pair that must cancel at that level needs a trim.
+
 ## Layout
 
 Each leaf has its own sign-off with DRC in the kit's KLayout deck, LVS,
@@ -327,6 +427,7 @@ on each configuration, on the extracted layout.
 | `nmirror` | 4177 um2 | stage 2 ratio I(outn)/I(xp) at 10 uA (`nmirror_ratio`) | 9.8 to 10.2 | 10.001 | 10.000 | 10.001 |
 | `nibias` | 780 um2 | I(regp) over I(sensep) at 2 uA, Iminp included (`nibias_ratio`) | 0.97 to 1.03 | 1.0028 | 1.0017 | 1.0042 |
 | `pdbias` | 5448 um2 (78.2 um by 69.7 um) | V(pdb) - V(sense) while sourcing 2 uA with `fb` on `pdb` (`pdbias_offset`) | -10 mV to 10 mV | 0.072 mV | 0.051 mV | 0.101 mV |
+| `npdbias` | 4568 um2 (67.4 um by 67.8 um) | V(pdb) - V(sense) while sinking 2 uA with `fb` on `pdb` (`npdbias_offset`) | -10 mV to 10 mV | -0.096 mV | -0.081 mV | -0.123 mV |
 
 | IP | Area | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -367,6 +468,16 @@ block it would more than double the area. Magic writes rppd without the
 EXTBlock layer, so the script adds it to the GDS of the resistor block before
 that block is read back.
 
+`layout/npdbias.tcl` draws `npdbias` on the same procedures,
+`layout/zb_return.tcl`, with the device types exchanged: the NMOS pair
+(ND, NS, NF, NF, NS, ND) in its own substrate ring, the PMOS load beside the
+output stage in one well, and the NMOS bias rows with NR and NT crossed in
+the middle columns, so that the tail and its reference share one centroid.
+The RZ units lie across the middle of the cell and the cap over all of it.
+Where the two scripts place the same structure they call one procedure, and
+`pdbias` came out of that change with the same GDS as before (a KLayout XOR
+of every layer, run once and not kept).
+
 `make layout` also measures the latch-up tie distance (LU.b) and the
 wide-line spaces on every written GDS, the IPs included, and stops when
 either rule is broken. The pictures below come from `make pictures`.
@@ -383,18 +494,19 @@ either rule is broken. The pictures below come from `make pictures`.
 |---|---|
 | ![danmir2](doc/danmir2.png) | ![pdrccm](doc/pdrccm.png) |
 
-| `nmirror` | `pdbias` |
-|---|---|
-| ![nmirror](doc/nmirror.png) | ![pdbias](doc/pdbias.png) |
+| `nmirror` | `pdbias` | `npdbias` |
+|---|---|---|
+| ![nmirror](doc/nmirror.png) | ![pdbias](doc/pdbias.png) | ![npdbias](doc/npdbias.png) |
 
 ## Integration
 
 A chip team places each IP from these views. Every one is built from the
 sources by the command in the table, none is committed, and the GDS and LEF
 are judged by `signoff/danmir_top.toml` and `signoff/danmir2_top.toml`.
-`pdbias` has its GDS and LEF from `make layout` too, judged by
-`signoff/pdbias.toml`, its LVS netlist `build/xschem/pdbias.spice` and no
-symbol yet.
+`pdbias` and `npdbias` have their GDS and LEF from `make layout` too, judged
+by `signoff/pdbias.toml` and `signoff/npdbias.toml`, their LVS netlists
+`build/xschem/pdbias.spice` and `build/xschem/npdbias.spice` and no symbol
+yet.
 
 | View | `danmir` | `danmir2` | Made by |
 |---|---|---|---|
@@ -415,7 +527,7 @@ reference and loads. `make test` netlists them with xschem and simulates
 them at tt once, with the leaves from their schematics, and checks that the
 gain of each channel is 92 to 108.
 
-| Pin | `danmir` | `danmir2` | `pdbias` |
+| Pin | `danmir` | `danmir2` | `pdbias` and `npdbias` |
 |---|---|---|---|
 | `in` | Metal3, left | Metal3, left | |
 | `out` | Metal3, right | Metal3, right | |
@@ -460,6 +572,17 @@ margin over the load range (ss_3v6_cold, 0.5 pF without wiring, 1 uA),
 bandwidth, 0.51 dB of peaking over the load range and 13.4 % overshoot at
 1 pF with 5 pF of wiring, the last four at ff_3v0_hot.
 
+The short benches of the pair at zero bias (`gain_zb_p`, `ac_zb_p`,
+`ac_zb_p_load`, `loop_zb_p`, `step_zb_p`, `step_zb_p_load`, `startup_zb_p`,
+`open_zb_p`, `difference_zb`, `common_mode_zb`) ran at the same crossings,
+configuration `corners/crossings_zb2.toml`, recorded in
+`records/crossings_zb2.txt` by `make crossings_zb2` with every leaf
+extracted. Every row was met. The worst figures are 62.5 degrees over the
+load range (2 pF with 5 pF, 20 nA), 1325 kHz of bandwidth, 0.67 dB of
+peaking over the load range, 12.5 % overshoot and 2.32 us of settling, all
+at ff_3v0_hot, and 9.0 uA for `common_mode_zb` as mean +3 sigma at
+ss_3v6_cold.
+
 ## Model
 
 `danmir_model` (`model/danmir_model.sv`) is a real-number SystemVerilog model
@@ -484,11 +607,12 @@ level and frequency in `records/long-thd-tt.txt` and `records/long-thd-ss.txt`
 
 `signoff run` ends in `SIGNOFF PASS` on every configuration in `signoff/`:
 `danmir`, `danmir_top`, `drccm`, `pmirror`, `ibias`, `bias`, `danmir2`,
-`danmir2_top`, `pdrccm`, `nmirror`, `nibias`, `danmir_zb` and `pdbias`.
+`danmir2_top`, `pdrccm`, `nmirror`, `nibias`, `danmir_zb`, `pdbias`,
+`danmir2_zb` and `npdbias`.
 Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds one row: the stretch
 row `gain_range`, missed at 20 nA as explained above.
 
-Seven planted faults are in place, each a patch that signoff applies to a copy
+Eight planted faults are in place, each a patch that signoff applies to a copy
 of the project:
 
 | Patch | Slip | Caught by |
@@ -500,6 +624,7 @@ of the project:
 | `tests/faults/pdrccm_sense_unit_on_regp.patch` | the drain of one M5 unit of `pdrccm` on `regp` instead of `sensep`, in the layout and the schematic | the regulation row `regulation_p` of `signoff/danmir2.toml` |
 | `tests/faults/danmir2_regp_via_on_sensep.patch` | in the assembled `danmir2`, the via of the `regp` stub dropped onto the `sensep` column it crosses | LVS in `signoff/danmir2_top.toml` |
 | `tests/faults/pdbias_rz_length.patch` | the units of the nulling resistor of `pdbias` 6 um long instead of 60 um, in the layout and the schematic | the phase margin row over the load range `phase_margin_zb_load` of `signoff/danmir_zb.toml` (40.0 degrees at ff, 2 pF photodiode with 5 pF of wiring, 200 nA) |
+| `tests/faults/npdbias_sink_units.patch` | the output sink NO of `npdbias` with 5 units instead of 15, in the layout and the schematic | the phase margin row over the load range `phase_margin_zb_p_load` of `signoff/danmir2_zb.toml` (31 of its 120 points under 45 degrees with the drawn cell, the worst at ss and 2 uA) |
 
 ## Use
 
@@ -517,13 +642,13 @@ The project needs these tools on the machine:
 
 | Command | Does |
 |---|---|
-| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir`, `danmir2` and the zero-bias connection at tt (`CORNER=ss` for another corner), into `build/char/` |
-| `make layout` | draws the seven leaves, the assembled `danmir` and `danmir2` and `pdbias` with Magic into `build/layout/`, writes the LEF of each IP, then measures LU.b and the wide-line spaces |
+| `make` | the typical characterisation: installs the Python packages, netlists and draws the cells, and runs every bench of `danmir`, `danmir2`, the zero-bias connection and the pair at zero bias at tt (`CORNER=ss` for another corner), into `build/char/` |
+| `make layout` | draws the seven leaves, the assembled `danmir` and `danmir2`, `pdbias` and `npdbias` with Magic into `build/layout/`, writes the LEF of each IP, then measures LU.b and the wide-line spaces |
 | `make pictures` | the PNG pictures of the drawn cells and both IPs in `doc/` |
 | `make wires` | extracts each IP and its leaves and writes the track loads of `netlist/wires.spice` and `netlist/wires2.spice` |
 | `make test` | the tests of the measurement scripts and the views (the symbols' testbenches simulated at tt), then `signoff run` on each configuration in `signoff/` |
 | `make cf-sweep CORNER=tt` | sweeps wN of `drccm` in ngspice DC at 20 nA, 1 uA and 2 uA and prints CF, epsilon and the chosen wN (`CELL=pdrccm` for the second channel) |
-| `make crossings` | the short benches of `danmir`, `danmir2` and the zero-bias connection at the crossing corners, recorded in `records/crossings.txt`, `records/crossings2.txt` and `records/crossings_zb.txt` (`make crossings1`, `crossings2` or `crossings_zb` runs one of them) |
+| `make crossings` | the short benches of `danmir`, `danmir2`, the zero-bias connection and the pair at zero bias at the crossing corners, recorded in `records/crossings.txt`, `records/crossings2.txt`, `records/crossings_zb.txt` and `records/crossings_zb2.txt` (`make crossings1`, `crossings2`, `crossings_zb` or `crossings_zb2` runs one of them) |
 | `make model CORNER=ss` | fits `danmir_model` at one corner from the extracted IP and prints its gain, bandwidth and THD beside the transistors' |
 | `make long-thd` | long model spectra at tt and ss, recorded in `records/` |
 | `make datasheet` | `doc/datasheet.md`, its plots and the results tables above, from the last `signoff run` of `signoff/danmir.toml`, `signoff/danmir2.toml` and `signoff/danmir_zb.toml` |
@@ -532,16 +657,16 @@ The project needs these tools on the machine:
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, `pdrccm`, `nmirror`, `nibias` of the second channel and `pdbias`, typed out by `cells/schematics.py` |
+| `cells/` | the leaf schematics `drccm`, `pmirror`, `ibias`, `bias`, `pdrccm`, `nmirror`, `nibias` of the second channel, `pdbias` and `npdbias`, typed out by `cells/schematics.py` |
 | `netlist/` | `danmir_core` (the leaves, loop brought out), `danmir`, `danmir2_core` (both loops brought out) and `danmir2`, and the track loads `wires.spice` and `wires2.spice` that the benches include |
-| `layout/` | the Magic scripts of the seven leaves, of the assembled `danmir` and `danmir2` and of `pdbias`, their shared procedures, the LEF writer, the rule measurement and the picture writer |
+| `layout/` | the Magic scripts of the seven leaves, of the assembled `danmir` and `danmir2`, of `pdbias` and `npdbias`, their shared procedures, the LEF writer, the rule measurement and the picture writer |
 | `benches/` | one ngspice deck per bench, the shared bench models in `supply.spice` and `fixture.spice`, those of the second channel in `fixture2.spice`, `load_outn.spice` and `margins_p.spice`, and that of the zero-bias connection in `fixture_zb.spice` |
 | `meas/` | measurements of settling, THD, bandwidth and epsilon |
 | `model/` | `danmir_model` and its bench, the fit, the model bench flow, its ngspice decks and the long spectra |
 | `scripts/cf_sweep.py` | the wN sweep of `drccm` and `pdrccm` |
 | `scripts/datasheet.py` | the datasheet writer |
 | `scripts/wires.py` | the track loads from the extractions |
-| `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top`, `danmir_zb`, `pdbias` and one a leaf), the locked limits and the pending list |
+| `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top`, `danmir_zb`, `pdbias`, `danmir2_zb`, `npdbias` and one a leaf), the locked limits and the pending list |
 | `corners/` | the configurations of the crossing corners of `danmir`, `danmir2` and the zero-bias connection, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
 | `views/` | the xschem symbols of both IPs and their testbenches, typed out by `views/testbenches.py` |

@@ -266,3 +266,98 @@ The follower is stable with the photodiode from 0.5 pF to 2 pF, each with 0 and 
 | `pdbias` |
 |---|
 | ![pdbias](pdbias.png) |
+
+## The pair at zero bias
+
+`npdbias` does for the photodiode at `inp` of `danmir2` what `pdbias` does for the one at `in`. It is the mirror
+image of `pdbias`, with the same pins: an NMOS input pair with a PMOS mirror load, then a PMOS stage over a
+cascoded NMOS sink, Miller-compensated, biased from its own 1 uA reference. The second photodiode sits between
+`inp` and the joint of `pdb` and `fb` of `npdbias`, so its current leaves `inp` into the joint and `npdbias`
+sinks it there. With `pdbias` on the first photodiode, both photodiodes sit at zero bias, and the joined outputs
+carry 100 (I(in) - I(inp)) down to 20 nA.
+
+```
+              +-------------+
+   inp <------+  danmir2    |   inp sources the second photocurrent Ip
+    |         +-------------+
+    |   photodiode: Ip, 1 pF, 100 MOhm
+    +--------|>|--------+---- pdb ----+
+    |                   |             |
+    |                   +---- fb -----+   (joined at the photodiode)
+    |            +------+-------------+-----+
+    +-- sense -->|  npdbias   two-stage     |<--- iref (sinks 1 uA)
+                 |  NMOS input pair,        |
+                 |  sinks Ip at pdb         |
+                 +--------------------------+
+```
+
+| Pin | Direction | Use |
+|---|---|---|
+| `sense` | input | joined to `inp` of `danmir2` |
+| `fb` | input | inverting input, joined to `pdb` at the photodiode |
+| `pdb` | output | drives the return terminal of the photodiode and sinks its current |
+| `iref` | input | sinks its own 1 uA reference current |
+| `vdd`, `vss` | supply | as for `danmir` |
+
+### Results of the pair at zero bias
+
+Every figure below comes from one run of `signoff run signoff/danmir2_zb.toml`, whose files are in `build/signoff/danmir2_zb`, at the five corners of `danmir`. The run ended in `SIGNOFF PASS`.
+
+Every cell is drawn, and every bench simulates the extracted netlists of `drccm`, `pmirror`, `ibias`, `bias`, `pdrccm`, `nmirror`, `nibias`, `pdbias` and `npdbias`. Every row is the project's own.
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `gain_zb_p`: second channel from power-up, outn over the photodiode current at inp, at 2 uA, 1 uA, 200 nA and 20 nA (own row) | 97 to 103 | 99.46 to 99.48 | 99.37 (ff) | A/A | extracted | `transfer_zb_p` | met |
+| `gain_zb_p_mc`: outn over the photodiode current at inp, 1 uA, mean +-3 sigma of 30 mismatch samples (own row) | 92 to 108 | 95.63 to 103.9 | 95.04 (ff_cold, 3sigma of 30 samples) | A/A | extracted | `gain_zb_p` | met |
+| `offset_zb_p`: V(pdb) of npdbias - V(inp) at 20 nA and 2 uA, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -2.205 to 2.548 | 2.564 (ff_cold ip=2u, 3sigma of 30 samples) | mV | extracted | `gain_zb_p` | met |
+| `bandwidth_zb_p`: -3 dB bandwidth of the second channel at 1 uA with the 1 pF photodiode (own row) | >= 700 | 1646 | 1333 (ss_hot) | kHz | extracted | `ac_zb_p` | met |
+| `peaking_zb_p`: peaking of Ioutn/Ipdp over its value at 1 kHz, from 20 nA to 2 uA (own row) | <= 1 | 0.1589 to 0.4333 | 0.5644 (ff ip=200n) | dB | extracted | `ac_zb_p` | met |
+| `peaking_zb_p_load`: peaking of Ioutn/Ipdp over the load range: second photodiode of 0.5 pF and 1 pF, each with 0 and 5 pF from the joint to vss (own row) | <= 1 | 0 to 0.5034 | 0.6689 (ff cpdp=1p cwirep=5p ip=200n) | dB | extracted | `ac_zb_p_load` | met |
+| `phase_margin_zb_p`: phase margin of the npdbias follower loop, Tian's probe between pdb and the joint of fb with the photodiode (own row) | >= 45 | 89.15 to 127.0 | 82.90 (ff iin=20n) | deg | extracted | `loop_zb_p` | met |
+| `phase_margin_zb_p_load`: phase margin of the npdbias follower loop over the load range: photodiode of 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to vss (own row) | >= 45 | 66.46 to 135.5 | 62.53 (ff cpdp=2p cwirep=5p iin=20n) | deg | extracted | `loop_zb_p` | met |
+| `settling_zb_p`: outn settled to 1 % after a 0.1 to 1 uA step at inp (own row) | <= 3 | 2.096 | 2.730 (ss_hot) | us | extracted | `step_zb_p` | met |
+| `settling_zb_p_load`: outn settled to 1 % after a 0.1 to 1 uA step at inp, 1 pF photodiode with 5 pF from the joint to vss (own row) | <= 3 | 2.047 | 2.676 (ss_hot) | us | extracted | `step_zb_p_load` | met |
+| `overshoot_zb_p_load`: overshoot of outn after the same step and load, in percent of the step (own row) | <= 15 | 10.15 | 12.68 (ff) | % | extracted | `step_zb_p_load` | met |
+| `startup_zb_p`: outn within 1 % of its final value after a step from zero input to 1 uA at inp (own row) | <= 10 | 3.334 | 4.465 (ss_hot) | us | extracted | `startup_zb_p` | met |
+| `noise_zb_p`: input-referred noise of the second channel over 1 kHz to 1 MHz, from .noise (own row) | <= 2.5 | 0.4806 | 0.5091 (ff) | nA rms | extracted | `noise_zb_p` | met |
+| `thd_zb_p`: THD of the second channel for 1 uA plus a 0.8 uA peak sine at 10 kHz (own row) | <= -40 | -54.84 | -53.14 (ss_hot) | dB | extracted | `thd_zb_p` | met |
+| `open_zb_p`: gain of the second channel at 1 uA with npdbias on inp and the photodiode to vdd, against danmir2 alone (own row) | -1 to 1 | 0.00000003750 | 0.00000006220 (ff_cold) | % | extracted | `open_zb_p` | met |
+| `difference_zb`: outputs joined: their current over Ipd - Ipdp for 1.5 uA against 0.5 uA and 30 nA against 10 nA, each both ways round (own row) | 92 to 108 | 98.68 to 101.0 | 102.4 (ss) | A/A | extracted | `difference_zb` | met |
+| `common_mode_zb`: outputs joined, 1 uA on both photodiodes: their current, mean +-3 sigma of 30 mismatch samples (own row) | -10 to 10 | -5.700 to 7.756 | 9.121 (ff_cold, 3sigma of 30 samples) | uA | extracted | `common_mode_zb` | met |
+| `common_mode_zb_low`: outputs joined, 20 nA on both photodiodes: their nominal current, within 3 % of one output (own row) | -60 to 60 | 14.13 | 30.92 (ss icm=20n) | nA | extracted | `common_mode_zb` | met |
+| `common_mode_zb_low_spread`: outputs joined, 20 nA on both photodiodes: their current, mean +-3 sigma of 30 mismatch samples (stretch) (own row) | reported | -275.3 to 277.0 | -275.3 (tt icm=20n, 3sigma of 30 samples) | nA | extracted | `common_mode_zb` | measured |
+| `quiescent_zb2`: supply current of danmir2, pdbias and npdbias at zero input on both, the three reference currents included (own row) | <= 24, tt only | 22.81 | 22.81 (tt) | uA | extracted | `startup_zb_p` | met |
+
+With equal light of 20 nA on both photodiodes the joined current is held only as its nominal figure (`common_mode_zb_low`), because in weak inversion the mismatch of each channel is two to three times that at 1 uA. Its spread over 30 mismatch samples is printed with no limit (`common_mode_zb_low_spread`): -347.0 nA to 371.1 nA as mean -3 and +3 sigma over the corners, against 2000 nA at one output.
+
+The photodiode-referred gain of the second channel at 20 nA in both connections, from the last level of `transfer_p` in the run of `danmir2` in `build/signoff/danmir2` (photodiode to `vdd`) and of `transfer_zb_p` in `build/signoff/danmir2_zb`:
+
+| Corner | ai_p at 20 nA, photodiode to vdd | ai_p at 20 nA, zero bias |
+|---|---|---|
+| tt | 72.37 | 99.46 |
+| ss | 65.04 | 99.60 |
+| ss_hot | 76.88 | 99.61 |
+| ff | 81.73 | 99.88 |
+| ff_cold | 69.97 | 99.56 |
+
+The next plot shows the photodiode-referred gain of the second channel against its photodiode current, from the DC sweeps of `transfer_zb_p` (zero bias, solid) and of `open_zb_p` (photodiode to `vdd`, with `pdb` driving only `fb`, dashed) in the same run.
+
+![gain of the second channel in both connections](gain_zb_p.png)
+
+### Load range of npdbias
+
+The load range of `npdbias` is that of `pdbias`: the photodiode at `inp` from 0.5 pF to 2 pF, each with 0 and 5 pF from the joint to `vss`, at 20 nA, 200 nA, 1 uA and 2 uA (`phase_margin_zb_p_load`), and the peaking and step limits at 0.5 pF and 1 pF (`peaking_zb_p_load`, `settling_zb_p_load`, `overshoot_zb_p_load`). The figures with a 2 pF photodiode have no limit. The table gives them from the same run (extracted): the worst `peaking_2p_db` of `ac_zb_p_load` with the wiring and current where it falls, and `overshoot_2p_pct` and `settle_2p_us` of `step_zb_p_load` (0.1 to 1 uA, 5 pF of wiring).
+
+| Corner | Peaking at 2 pF (dB) | Overshoot at 2 pF (%) | Settling at 2 pF (us) |
+|---|---|---|---|
+| tt | 1.086 (cwirep 5p ip 200n) | 16.41 | 2.513 |
+| ss | 0.9834 (cwirep 5p ip 20n) | 12.70 | 2.396 |
+| ss_hot | 1.138 (cwirep 5p ip 200n) | 16.26 | 3.285 |
+| ff | 1.434 (cwirep 5p ip 200n) | 20.72 | 2.550 |
+| ff_cold | 1.032 (cwirep 5p ip 200n) | 16.73 | 1.916 |
+
+### Layout of npdbias
+
+| `npdbias` |
+|---|
+| ![npdbias](npdbias.png) |
