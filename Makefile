@@ -99,6 +99,10 @@ build/layout/danmir2.gds: layout/danmir.tcl $(CELLS:%=layout/%.tcl) $(CELLS2:%=l
 # the zero-bias returns share their drawing procedures
 build/layout/pdbias.gds build/layout/npdbias.gds: layout/zb_return.tcl
 
+# so do the regulated mirrors, and the IPs draw them again
+build/layout/drccm.gds build/layout/pdrccm.gds build/layout/danmir.gds build/layout/danmir2.gds: \
+  layout/regulated_mirror.tcl
+
 # pictures of the drawn cells for the documents
 pictures: $(LAYOUTS:%=build/layout/%.gds) | packages
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done

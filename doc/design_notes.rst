@@ -632,3 +632,40 @@ cut could not be drawn without a copy of the procedure.
 Fix: the procedure takes the rail of the dummies as an argument, and an
 NMOS pair joins them to its substrate ring. ``pdbias`` keeps its default and
 came out with the same GDS.
+
+One layout procedure for each complementary pair
+------------------------------------------------
+
+``layout/pdrccm.tcl`` began as a copy of ``layout/drccm.tcl`` with the
+device types exchanged, so a fix to one could miss the other. Both now call
+``rmirror::draw`` in ``layout/regulated_mirror.tcl`` with the device type,
+unit sizes, ring, net names and the nets of each column as arguments, the
+way ``pdbias`` and ``npdbias`` share ``layout/zb_return.tcl``. The planted
+faults of both cells stay slips in one cell, made through its own argument
+list.
+
+The first build stopped in Magic with ``wrong # args`` from ``danmir::mos``:
+an option named ``unit`` was overwritten by a loop variable of the same
+name. The options became ``unit_size`` and ``small_size``.
+
+The GDS of ``drccm``, ``pdrccm``, ``danmir`` and ``danmir2`` written before
+the change was kept and compared with the GDS after it by a KLayout XOR of
+every layer in every cell (and of the flattened top cell), with the labels,
+bounding boxes and instances compared as well, once, from a scratch script
+that was not kept:
+
+.. code-block:: console
+
+   $ $PYTHON_EXE xor.py before/drccm.gds build/layout/drccm.gds
+   3 cells, 15 layers, 0 differences
+   $ $PYTHON_EXE xor.py before/pdrccm.gds build/layout/pdrccm.gds
+   3 cells, 16 layers, 0 differences
+   $ $PYTHON_EXE xor.py before/danmir.gds build/layout/danmir.gds
+   12 cells, 17 layers, 0 differences
+   $ $PYTHON_EXE xor.py before/danmir2.gds build/layout/danmir2.gds
+   21 cells, 17 layers, 0 differences
+
+The same script reported the 20 moved via2 cuts of the planted fault of
+``drccm`` and the moved via of that of ``pdrccm``, so it does see a change.
+The move of ``pdbias`` onto ``layout/zb_return.tcl`` was checked the same
+way, with 0 differences on every layer.

@@ -434,6 +434,11 @@ on each configuration, on the extracted layout.
 | `danmir` | 9040 um2 (80.4 um by 112.5 um) | settling of `out` to 1 % after the 0.1 to 1 uA step at `in` (`step_ip`) | at most 3 us | 0.70 us | 0.83 us | 0.61 us |
 | `danmir2` | 23084 um2 (147.2 um by 156.8 um) | settling of `outn` to 1 % after the 0.1 to 1 uA step at `inp` (`step_ip2`) | at most 3 us | 0.79 us | 0.95 us | 0.66 us |
 
+`drccm` and `pdrccm` are drawn by one procedure, `rmirror::draw` in
+`layout/regulated_mirror.tcl`, with the device type, unit sizes, ring and
+nets as its arguments, and `pdbias` and `npdbias` share
+`layout/zb_return.tcl` the same way.
+
 `layout/danmir.tcl` draws the four leaves in one Magic session and places
 them: `drccm` at the origin, `ibias` and `bias` in a column to its right, level
 with the ports that they serve, and `pmirror` above. Straight Metal3 and Metal4
@@ -505,8 +510,8 @@ sources by the command in the table, none is committed, and the GDS and LEF
 are judged by `signoff/danmir_top.toml` and `signoff/danmir2_top.toml`.
 `pdbias` and `npdbias` have their GDS and LEF from `make layout` too, judged
 by `signoff/pdbias.toml` and `signoff/npdbias.toml`, their LVS netlists
-`build/xschem/pdbias.spice` and `build/xschem/npdbias.spice` and no symbol
-yet.
+`build/xschem/pdbias.spice` and `build/xschem/npdbias.spice`, and the
+symbols `views/pdbias.sym` and `views/npdbias.sym`.
 
 | View | `danmir` | `danmir2` | Made by |
 |---|---|---|---|
@@ -519,13 +524,16 @@ yet.
 | datasheet | `doc/datasheet.md` | `doc/datasheet.md` (section `danmir2`) | `make datasheet` |
 
 The symbols take their pins in the order of the `.subckt` lines of
-`netlist/danmir.spice` and `netlist/danmir2.spice`, and
-`tests/test_views.py` fails when they differ. The testbenches
+`netlist/danmir.spice`, `netlist/danmir2.spice` and, for the returns,
+`build/leaves3.spice`, and `tests/test_views.py` fails when they differ. The testbenches
 `views/tb_danmir.sch` and `views/tb_danmir2.sch` (typed out by
 `views/testbenches.py`) place each symbol with the bench photodiodes,
 reference and loads. `make test` netlists them with xschem and simulates
 them at tt once, with the leaves from their schematics, and checks that the
-gain of each channel is 92 to 108.
+gain of each channel is 92 to 108. `views/tb_danmir2_zb.sch` places
+`danmir2` with both returns, each photodiode between its pin and the joint
+of `pdb` and `fb`, and checks the photodiode-referred gain of each channel
+at 20 nA within 97 to 103 (100.2 and 99.5 at tt).
 
 | Pin | `danmir` | `danmir2` | `pdbias` and `npdbias` |
 |---|---|---|---|
@@ -669,6 +677,6 @@ The project needs these tools on the machine:
 | `signoff/` | the configurations (`danmir`, `danmir_top`, `danmir2`, `danmir2_top`, `danmir_zb`, `pdbias`, `danmir2_zb`, `npdbias` and one a leaf), the locked limits and the pending list |
 | `corners/` | the configurations of the crossing corners of `danmir`, `danmir2` and the zero-bias connection, outside CI |
 | `records/` | recorded outputs of runs too long or too rare for CI |
-| `views/` | the xschem symbols of both IPs and their testbenches, typed out by `views/testbenches.py` |
+| `views/` | the xschem symbols of `danmir`, `danmir2`, `pdbias` and `npdbias`, and the testbenches of both IPs and of the pair at zero bias, typed out by `views/testbenches.py` |
 | `tests/` | the tests of the measurement scripts and the views, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots, the design review table, the design notes and the layout pictures |
