@@ -80,9 +80,13 @@ that sources the output. `ibias` and `bias` derive the bias of both from the ref
 | supply `vdd` | 3.0 V to 3.6 V |
 | temperature | -40 C to 105 C |
 | input current into `in` | 20 nA to 2 uA |
-| photodiode | 1 pF in parallel with 100 MOhm |
+| photodiode | 1 pF in parallel with 100 MOhm, from `in` to `vss` |
 | output load | 2 kOhm (rppd) and 0.5 pF, returned to 1.0 V |
-| reference current into `iref` | 1 uA |"""
+| reference current into `iref` | 1 uA |
+
+Every figure of the channel at `in` assumes this return, except in the zero-bias connection below, where the
+photodiode returns to `pdb` of `pdbias`. A photodiode reverse-biased from `vdd` adds (vdd - V(in))/100 MOhm to the
+current into `in`, which takes the `gain` row above its 108 at ss and ff_cold."""
 
 DESCRIPTION2 = """\
 ## danmir2, the complementary channel
@@ -699,6 +703,8 @@ def pair_zero_bias(config, verdict, judged, typical, low, load, run, run_vdd, pi
         f"of `danmir`. The run ended in `SIGNOFF {verdict}`." + " Only `SIGNOFF PASS` is signed off." * (verdict != "PASS"),
         views_text(config) + " Every row is the project's own.",
         results_table(config, judged, typical),
+        "`startup_zb_p` steps `inp` 60 us after power-up; after a longer dark period `inp` starts nearer `vdd`, "
+        "and the start-up takes longer.",
     ]
     if spread:
         parts.append(

@@ -27,7 +27,7 @@ capacitance, which is why the gain is split.
 
 | Pin | Use |
 |---|---|
-| `in` | sinks the photodiode current, sits at the VGS of N1 (0.33 V at ff and 20 nA to 0.81 V at ss and 2 uA) |
+| `in` | sinks the photodiode current (photodiode returned to `vss`, as in every bench outside the zero-bias connection), sits at the VGS of N1 (0.33 V at ff and 20 nA to 0.81 V at ss and 2 uA) |
 | `out` | sources 100 times the pin current (the benches hold it at 1.0 V through 2 kOhm, so 1.0 V to 1.4 V) |
 | `iref` | sinks the 1 uA reference current |
 | `vdd`, `vss` | 3.0 V to 3.6 V, ground |
@@ -379,6 +379,9 @@ The run of `signoff run signoff/danmir2_zb.toml` in `build/signoff/danmir2_zb` e
 
 <!-- end of results of the pair at zero bias -->
 
+`startup_zb_p` steps `inp` 60 us after power-up; after a longer dark
+period `inp` starts nearer `vdd`, and the start-up takes longer.
+
 At 20 nA the photodiode-referred gain of the second channel is 99.5 at tt,
 99.6 at ss, 99.6 at ss_hot, 99.9 at ff and 99.6 at ff_cold, against 72.4,
 65.0, 76.9, 81.7 and 70.0 with the photodiode to `vdd` (the last level of
@@ -546,7 +549,7 @@ at 20 nA within 97 to 103 (100.2 and 99.5 at tt).
 | `fb`, `pdb` | | | Metal3, right |
 | `vdd` | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top | Metal2 strap, 2 um, across the top |
 | `vss` | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 1.6 um, across the bottom | Metal2 strap, 2 um, across the bottom |
-| size of the LEF | 80.1 um by 112.5 um | 147.0 um by 156.8 um | 67.8 um by 69.7 um |
+| size of the LEF | 80.1 um by 112.5 um | 147.0 um by 156.8 um | `pdbias` 78.2 um by 69.7 um, `npdbias` 67.4 um by 67.8 um |
 
 ## Corner crossings
 

@@ -25,9 +25,13 @@ that sources the output. `ibias` and `bias` derive the bias of both from the ref
 | supply `vdd` | 3.0 V to 3.6 V |
 | temperature | -40 C to 105 C |
 | input current into `in` | 20 nA to 2 uA |
-| photodiode | 1 pF in parallel with 100 MOhm |
+| photodiode | 1 pF in parallel with 100 MOhm, from `in` to `vss` |
 | output load | 2 kOhm (rppd) and 0.5 pF, returned to 1.0 V |
 | reference current into `iref` | 1 uA |
+
+Every figure of the channel at `in` assumes this return, except in the zero-bias connection below, where the
+photodiode returns to `pdb` of `pdbias`. A photodiode reverse-biased from `vdd` adds (vdd - V(in))/100 MOhm to the
+current into `in`, which takes the `gain` row above its 108 at ss and ff_cold.
 
 While `vdd` ramps up from 0 V, a load returned to a live rail holds `out` above `vdd`, and current flows into `out` through the drain junctions of the output devices. With the bench load its peak is 130 uA (ss) to 212 uA (ff), from `out_backflow_ua` of the `startup` bench in `signoff run signoff/danmir.toml` (extracted). It stops once `vdd` is within a junction drop of the output, and a system that powers the load before `vdd` must allow for it.
 
@@ -327,6 +331,8 @@ Every cell is drawn, and every bench simulates the extracted netlists of `drccm`
 | `common_mode_zb_low`: outputs joined, 20 nA on both photodiodes: their nominal current, within 3 % of one output (own row) | -60 to 60 | 14.13 | 30.92 (ss icm=20n) | nA | extracted | `common_mode_zb` | met |
 | `common_mode_zb_low_spread`: outputs joined, 20 nA on both photodiodes: their current, mean +-3 sigma of 30 mismatch samples (stretch) (own row) | reported | -275.3 to 277.0 | -275.3 (tt icm=20n, 3sigma of 30 samples) | nA | extracted | `common_mode_zb` | measured |
 | `quiescent_zb2`: supply current of danmir2, pdbias and npdbias at zero input on both, the three reference currents included (own row) | <= 24, tt only | 22.81 | 22.81 (tt) | uA | extracted | `startup_zb_p` | met |
+
+`startup_zb_p` steps `inp` 60 us after power-up; after a longer dark period `inp` starts nearer `vdd`, and the start-up takes longer.
 
 With equal light of 20 nA on both photodiodes the joined current is held only as its nominal figure (`common_mode_zb_low`), because in weak inversion the mismatch of each channel is two to three times that at 1 uA. Its spread over 30 mismatch samples is printed with no limit (`common_mode_zb_low_spread`): -347.0 nA to 371.1 nA as mean -3 and +3 sigma over the corners, against 2000 nA at one output.
 
